@@ -9,8 +9,11 @@ SIGNOFF_FLAGS ?=
 SCHEMATICS := $(foreach cell,$(CELLS),xschem/$(cell).sch)
 WIRELOADS := $(foreach cell,$(CELLS),wireload/$(cell).txt)
 NETLISTS := $(foreach cell,$(CELLS),build/sim/$(cell).spice)
+LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(LAYOUT_SCRIPTS))
+PICTURES := $(patsubst layout/%.tcl,layout/%.png,$(LAYOUT_SCRIPTS))
 
-.PHONY: all netlists signoff test unit sim crossings tools clean
+.PHONY: all netlists layout layout-png signoff test unit sim crossings tools clean
 
 all: signoff
 
@@ -30,9 +33,29 @@ build/sim/%.spice: xschem/%.sch xschem/%.sym wireload/%.txt scripts/netlist.tcl
 	@mkdir -p $$HOME/.xschem
 	tclsh scripts/netlist.tcl $*
 
+# LAYOUT
+# Magic exits 0 even when the script fails, so the rule deletes the GDS first
+# and fails unless the script wrote it again.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@test -d "$$PDK_ROOT/sky130A" || { echo "error: no sky130A kit under PDK_ROOT ($$PDK_ROOT)"; exit 1; }
+	@command -v magic >/dev/null || { echo "error: magic is not installed"; exit 1; }
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null
+	@test -s $@ || { echo "error: $< wrote no $@"; exit 1; }
+
+layout-png: $(PICTURES)
+
+layout/%.png: build/layout/%.gds scripts/layout_png.py
+	@command -v klayout >/dev/null || { echo "error: klayout is not installed"; exit 1; }
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@
+	@test -s $@ || { echo "error: klayout wrote no $@"; exit 1; }
+
 # SIGN-OFF
 # Every configuration runs, and the target fails after the last one if any failed.
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config $(SIGNOFF_FLAGS) || status=1; \
@@ -48,8 +71,14 @@ test: unit signoff
 sim: netlists
 	@test -n "$(BENCH)" || { echo "error: name a bench, BENCH=one of: $(BENCHES)"; exit 1; }
 	@test -f benches/$(BENCH).sp || { echo "error: unknown bench '$(BENCH)', known: $(BENCHES)"; exit 1; }
-	@config=signoff/twiba.toml; grep -q 'deck = "benches/$(BENCH).sp"' $$config || config=signoff/ota_alpha.toml; \
+	@config=$$(grep -l 'deck = "benches/$(BENCH).sp"' $(CONFIGS) | head -n 1); \
+	  test -n "$$config" || { echo "error: no configuration in signoff/ runs benches/$(BENCH).sp"; exit 1; }; \
 	  signoff sim $$config $(BENCH) --corner $(CORNER) $(SIM_FLAGS)
+
+# CROSSINGS
+# Outside CI. The record is written even when a row fails, and the target fails after it.
+crossings: netlists
+	tclsh scripts/crossings.tcl
 
 clean:
 	rm -rf build

@@ -19,21 +19,15 @@ xadc outp outn vocm 0 adc_side
 
 .control
 set num_threads=1
-* Device parameters must be saved ahead of the sweep, or only the last point is kept.
-save v(xdut.chin_p) v(xdut.chin_n) v(xdut.xota.p) v(xdut.xota.q) v(xdut.xota.pr)
-save @m.xdut.xota.xm2a.msky130_fd_pr__pfet_01v8[ibs] @m.xdut.xota.xm2a.msky130_fd_pr__pfet_01v8[ibd]
-save @m.xdut.xota.xm3a.msky130_fd_pr__pfet_01v8[ibs] @m.xdut.xota.xm3a.msky130_fd_pr__pfet_01v8[ibd]
-save @m.xdut.xota.xm2rp.msky130_fd_pr__pfet_01v8[ibs] @m.xdut.xota.xm2rp.msky130_fd_pr__pfet_01v8[ibd]
-save @m.xdut.xota.xm2b.msky130_fd_pr__pfet_01v8[ibs] @m.xdut.xota.xm2b.msky130_fd_pr__pfet_01v8[ibd]
-save @m.xdut.xota.xm3b.msky130_fd_pr__pfet_01v8[ibs] @m.xdut.xota.xm3b.msky130_fd_pr__pfet_01v8[ibd]
-save @m.xdut.xota.xm2rn.msky130_fd_pr__pfet_01v8[ibs] @m.xdut.xota.xm2rn.msky130_fd_pr__pfet_01v8[ibd]
+save v(xdut.ota_inp) v(xdut.ota_inn) v(xdut.xota.p) v(xdut.xota.q) v(xdut.xota.pr)
+save i(v.xdut.vbulk_p) i(v.xdut.vbulk_n)
 dc vcm 0.5 1.1 0.025
 
 * SOURCE ABOVE BULK
 * p is the source of M2a (bulk on the OTA's inp) and M3b (inn), q of M2b (inn)
 * and M3a (inp), pr of the replicas M2RP (inp) and M2RN (inn).
-let bulk_p = v(xdut.chin_p)
-let bulk_n = v(xdut.chin_n)
+let bulk_p = v(xdut.ota_inp)
+let bulk_n = v(xdut.ota_inn)
 let forward_p = max(v(xdut.xota.p) - bulk_p, v(xdut.xota.p) - bulk_n)
 let forward_q = max(v(xdut.xota.q) - bulk_p, v(xdut.xota.q) - bulk_n)
 let forward_r = max(v(xdut.xota.pr) - bulk_p, v(xdut.xota.pr) - bulk_n)
@@ -41,16 +35,10 @@ let forward_mv = 1e3*max(vecmax(forward_p), max(vecmax(forward_q), vecmax(forwar
 print forward_mv
 
 * BULK CURRENT AN INPUT
-* Junction currents of the devices whose bulk is each OTA input, read from the
-* device models (schematic only), worst over the sweep.
-let bulk_inp = @m.xdut.xota.xm2a.msky130_fd_pr__pfet_01v8[ibs] + @m.xdut.xota.xm2a.msky130_fd_pr__pfet_01v8[ibd]
-let bulk_inp = bulk_inp + @m.xdut.xota.xm3a.msky130_fd_pr__pfet_01v8[ibs] + @m.xdut.xota.xm3a.msky130_fd_pr__pfet_01v8[ibd]
-let bulk_inp = bulk_inp + @m.xdut.xota.xm2rp.msky130_fd_pr__pfet_01v8[ibs] + @m.xdut.xota.xm2rp.msky130_fd_pr__pfet_01v8[ibd]
-let bulk_inn = @m.xdut.xota.xm2b.msky130_fd_pr__pfet_01v8[ibs] + @m.xdut.xota.xm2b.msky130_fd_pr__pfet_01v8[ibd]
-let bulk_inn = bulk_inn + @m.xdut.xota.xm3b.msky130_fd_pr__pfet_01v8[ibs] + @m.xdut.xota.xm3b.msky130_fd_pr__pfet_01v8[ibd]
-let bulk_inn = bulk_inn + @m.xdut.xota.xm2rn.msky130_fd_pr__pfet_01v8[ibs] + @m.xdut.xota.xm2rn.msky130_fd_pr__pfet_01v8[ibd]
-let bulk_current_inp_na = 1e9*vecmax(abs(bulk_inp))
-let bulk_current_inn_na = 1e9*vecmax(abs(bulk_inn))
+* Everything that enters an OTA input is bulk current, so the 0 V source in
+* each input line reads it, worst over the sweep.
+let bulk_current_inp_na = 1e9*vecmax(abs(i(v.xdut.vbulk_p)))
+let bulk_current_inn_na = 1e9*vecmax(abs(i(v.xdut.vbulk_n)))
 print bulk_current_inp_na bulk_current_inn_na
 .endc
 .end

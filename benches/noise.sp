@@ -1,4 +1,4 @@
-* TWIBA noise: input-referred noise density at 20 kHz, choppers static
+* TWIBA noise: input-referred noise density at 20 kHz and in the signal band, choppers static
 .include $ROOT/spice/twiba.spice
 .include $ROOT/benches/lib/fixture.spice
 
@@ -12,8 +12,10 @@ vcm cm 0 {vcm}
 vdifferential difference 0 0 ac 1
 ehalf_p inp_source cm difference 0 0.5
 ehalf_n cm inn_source difference 0 0.5
-rsource_p inp_source inp 100
-rsource_n inn_source inn 100
+rsource_p inp_source inp_line 100
+rsource_n inn_source inn_line 100
+vsense_p inp_line inp 0
+vsense_n inn_line inn 0
 
 * AMPLIFIER
 xdut vdd 0 inp inn outp outn vocm ph1 ph2 twiba
@@ -22,6 +24,30 @@ xadc outp outn vocm 0 adc_side
 
 .control
 set num_threads=1
+
+* BULK CURRENT AN INPUT
+op
+let bulk_p = i(v.xdut.vbulk_p)
+let bulk_n = i(v.xdut.vbulk_n)
+echo "noise_bulk: $&bulk_p $&bulk_n"
+echo "noise_temperature: $temp"
+
+* NETWORK AND OTA INPUT CAPACITANCE
+* Rin and Rf from the line current at 1 Hz, where Cin and Cf carry almost none
+* of it and the OTA input takes almost none. The OTA input capacitance from the
+* admittance behind each 0 V source at 20 kHz. ngspice's ac lin 2 gives only
+* the first point, so three are asked for.
+ac lin 3 1 20k
+let rin_p = 1/real(i(vsense_p)[0]/(v(inp)[0] - v(xdut.sump)[0]))
+let rin_n = 1/real(i(vsense_n)[0]/(v(inn)[0] - v(xdut.sumn)[0]))
+let rf_p = 1/real(i(vsense_p)[0]/(v(xdut.sump)[0] - v(xdut.ampn)[0]))
+let rf_n = 1/real(i(vsense_n)[0]/(v(xdut.sumn)[0] - v(xdut.ampp)[0]))
+echo "noise_network: $&rin_p $&rin_n $&rf_p $&rf_n"
+let cin_p = imag(i(v.xdut.vbulk_p)[2]/v(xdut.ota_inp)[2])/(2*pi*real(frequency[2]))
+let cin_n = imag(i(v.xdut.vbulk_n)[2]/v(xdut.ota_inn)[2])/(2*pi*real(frequency[2]))
+echo "noise_ota_input: $&cin_p $&cin_n"
+
+* AT 20 KHZ
 * When chopping, the OTA's noise at the chop frequency is what folds to DC, and it
 * leaves the output chopper at DC, ahead of the ripple filter. So the output is
 * taken at ampp/ampn. ngspice has no periodic noise analysis: this is an estimate.
@@ -29,5 +55,14 @@ noise v(xdut.ampp,xdut.ampn) vdifferential lin 1 20k 20k
 setplot noise1
 let vn_20k_nv = inoise_spectrum*1e9
 print vn_20k_nv
+
+* IN THE SIGNAL BAND
+* Every device's share of the output noise at outp/outn, at 1 kHz and 20 kHz,
+* goes to a file beside the log. Printed, the vectors would read as figures.
+* The one-point run above leaves no integrated plot, so this one is noise2.
+noise v(outp,outn) vdifferential lin 2 1k 20k 1
+setplot noise2
+set filetype=ascii
+write noise_contributions.raw
 .endc
 .end

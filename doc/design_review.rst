@@ -162,3 +162,79 @@ written.
      - Not fixed. The port table gives the output resistance and asks for a
        continuous-time or buffered ADC input. No bench has a switched load.
      - open, ``adc_sampling_load`` in ``signoff/pending``
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and run at its corners and at crossings
+of the ranges. Each case below failed on the first cut as it landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - The 20 kHz ``.noise`` reading sees Rin shunted by its 34 pF, so it
+       misses the resistors' in-band share. In the band the first cut read
+       about 197 nV/rtHz at fast_hot and CM 1.1 V.
+     - major
+     - An in-band estimate from the per-device contributions of one
+       ``.noise`` run: the network at 1 kHz, the rest at 20 kHz, read at
+       outp/outn. The OTA noise was cut by doubling M2 (300/1) with
+       sinks of twice the current, and Rin went from 500 to 400 kOhm.
+     - ``noise_in_band`` row, every corner, both CM ends
+   * - R16
+     - M1a/M1b sat 20 to 33 mV below saturation at fast_hot and CM 1.1 V,
+       and MRS left saturation at slow_cold.
+     - major
+     - A new core rail stack (R17), M1's bulk on vdd, and MRS on its own
+       low-overdrive gate.
+     - ``headroom_m1`` and ``headroom_mrs`` rows, 20 samples, vdd 1.62 and
+       1.98 V, CM 0.5 and 1.1 V; ``make crossings``
+   * - R17
+     - With a pfet diode as the replica of M1, the rail's stack does not
+       fit 1.62 V at slow_cold and CM 1.1 V, whatever the sizes.
+     - major
+     - The replica is now a native diode MR matched to the follower MF,
+       in series with RR, which drops a PTAT voltage set by the replica
+       current. vcr sits near P plus that drop, which tracks the vdsat of
+       M1 in temperature.
+     - ``headroom_m1`` and ``headroom_mrs`` rows at slow_cold, CM 1.1 V,
+       1.62 V
+   * - R18
+     - The junction bench read device parameters of the OTA, which an
+       extracted netlist does not have.
+     - major
+     - Each OTA input's bulk current is read from a 0 V source between
+       ``chopper_in`` and the OTA (``vbulk_p``, ``vbulk_n`` in the top
+       level), and the forward bias from the labelled nets p, q and pr.
+     - ``junction`` row on the extracted OTA
+   * - R19
+     - The plan put M1a/M1b and M1R in the vdd well, which LVS refuses and
+       which breaks the replica.
+     - major
+     - M1R is gone (R17) and M1a/M1b now have their bulk on vdd by design,
+       so the OTA has three well potentials: vdd, inp and inn, each with
+       its own taps.
+     - LVS of the OTA in ``signoff/ota.toml`` and ``signoff/twiba.toml``
+   * - R20
+     - ``.noise`` has no junction shot noise and no switched-capacitor
+       noise of the input chopper.
+     - major
+     - Both are added in RSS: the bulk current from the 0 V sources at the
+       same corner and CM, and the OTA input capacitance measured by an AC
+       run in the same deck.
+     - ``noise_in_band`` row (printed as ``shot_nv`` and ``chopper_nv``)
+   * - R21
+     - alpha, the PPF loop gain and the headroom were read on a bench whose
+       resistor-fed bias falls 24% from 1.98 to 1.62 V.
+     - major
+     - A bench of the whole amplifier with every cell a schematic, at
+       vdd 1.62 and 1.98 V and CM 0.5 and 1.1 V, replaces the alpha bench.
+     - ``signoff/operating_point.toml``: ``alpha``, ``ppf_loop``,
+       ``headroom_m1``, ``headroom_mrs``, 20 samples, three corners

@@ -38,6 +38,58 @@ Device bins
    positive". Such devices are now repeated single-finger units, or kept
    inside the binned lengths.
 
+Core rail stack at slow_cold
+   The replica of M1 was a pfet diode, so cr sat a full pfet Vsg above P.
+   At slow_cold, 1.62 V and CM 1.1 V that left MRS 102 mV below saturation
+   and the replica current fell from 125 to 47 nA. No size of that diode
+   fits, because an lvt pfet needs about 0.6 V there. The diode is now a
+   native device MR matched to the follower MF, in series with RR, so vcr
+   sits above P by RR's drop alone.
+
+M1 into triode at fast_hot
+   With M1's bulk on vcr, M1 and M2 share the window between vcr and P,
+   and at fast_hot the window is about 50 mV wide. Raising vcr saved M1 and
+   pushed M2 into triode (19 mV above vdsat). M1's bulk now sits on vdd, and
+   the body effect raises its Vsg by enough to give both devices room.
+
+Standard-threshold M1 tried
+   A pfet_01v8 M1 had the same effect on M2 at fast_hot, but at slow_cold
+   its Vsg pulled Ra down to 15 mV, which starved the I_B sinks and cut M1's
+   current from 3.8 to 0.4 uA. M1 stays lvt.
+
+Replica feed under mismatch
+   MRS and the M1 headroom moved by 20 to 26 mV (one sigma) over 20
+   samples, which took M1 to 48 mV at slow_cold. The bias cell's pfet
+   mirrors (2/4) and the OTA's vfb and vb1 mirrors (1/4 and 0.8/4) work in
+   weak inversion, where a small area gives several percent of current
+   mismatch. They are now 4/8, 4/16 and 3.2/16, and the spread is 10 to
+   15 mV.
+
+Bias stuck low with large mirrors
+   With bias mirrors of 8/16, the 1 ms supply ramp at slow_cold left the
+   beta multiplier in a second, low state of 0.17 uA, while the 10 us ramp
+   reached 0.74 uA. The start-up injector lets go before the larger gates
+   have charged. At 4/8 both ramps settle within 4 us, and the mismatch
+   spread is nearly the same.
+
+Follower and replica at different finger widths
+   With MF in 10 um fingers and MR as one 2.8 um finger, their Vgs differed
+   by 44 mV at fast_hot at equal current density, which raised vcr there by
+   the same amount. MF is now 30 fingers of 2.7 um, the width of MR.
+
+FVF shunt loop with the larger core current
+   With M2 doubled, M1 carries more current and its gm rose, and the
+   margin at the P and Q nodes fell from 64 to 59 degrees at slow_cold and
+   CM 1.1 V. M1 is now 60/6 at the same W/L, whose larger gate capacitance
+   at Ra gives 70 degrees with the same headroom.
+
+OTA noise in the band
+   The in-band estimate read 199 nV/rtHz at fast_hot and CM 1.1 V, with
+   140 from the network and 139 from the OTA. The OTA's largest share came
+   from M2 and its sinks, whose noise reaches the input through M3's source.
+   M2 is now 300/1 like M3 and carries twice the current, and Rin is
+   400 kOhm. The estimate then reads 173.
+
 Feedback network
 ----------------
 

@@ -2,13 +2,15 @@
 # Figures from the lines that a bench deck echoes into its run log.
 #
 # Usage: tclsh scripts/measure.tcl KIND ... [--log LOG]
-# KIND is transfer, tone, offset, settle, loop, impedance or bias. LOG defaults to $SIGNOFF_DIR/run.log.
+# KIND is transfer, tone, offset, settle, loop, impedance, bias or noise_split.
+# LOG defaults to $SIGNOFF_DIR/run.log.
 # Every figure is printed as "name = value". A missing, short or garbled record
 # is an error (exit 1), never a zero.
 
 namespace eval measure {
     variable full_scale_in 0.025
     variable nominal_gain 20.0
+    variable chop_frequency 20e3
 }
 
 proc measure::fail {message} {
@@ -444,6 +446,205 @@ proc measure::bias {lines directory} {
     print settle_us $worst
 }
 
+# NOISE SPLIT: records "noise_bulk: I_INP I_INN", "noise_temperature: CELSIUS",
+# "noise_network: RIN_P RIN_N RF_P RF_N" and "noise_ota_input: CIN_P CIN_N".
+# Beside the log, noise_contributions.raw is ngspice's ASCII noise plot with
+# every device's share of the output noise at 1 kHz and 20 kHz.
+
+proc measure::noise_plot {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set header [dict create]
+    set row 0
+    foreach line $lines {
+        incr row
+        if {[regexp {^(Plotname|Flags|No\. Variables|No\. Points):\s*(.*)$} $line -> key value]} {
+            dict set header $key [string trim $value]
+        }
+        if {$line eq "Variables:"} {
+            break
+        }
+    }
+    foreach key {Plotname Flags {No. Variables} {No. Points}} {
+        if {![dict exists $header $key]} {
+            fail "$path has no '$key' line"
+        }
+    }
+    if {![string match "Noise Spectral Density*" [dict get $header Plotname]]} {
+        fail "$path holds the plot '[dict get $header Plotname]', not the noise densities"
+    }
+    if {[dict get $header Flags] ne "real"} {
+        fail "$path is not a real plot"
+    }
+    set count [dict get $header {No. Variables}]
+    set points [dict get $header {No. Points}]
+    if {![string is integer -strict $count] || ![string is integer -strict $points] || $count < 2 || $points < 1} {
+        fail "$path gives $count variables and $points points"
+    }
+
+    set names {}
+    foreach line [lrange $lines $row [expr {$row + $count - 1}]] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 3 || [lindex $words 0] ne [llength $names]} {
+            fail "$path: variable line '$line' is out of order or garbled"
+        }
+        lappend names [lindex $words 1]
+    }
+    set row [expr {$row + $count}]
+    if {[lindex $lines $row] ne "Values:"} {
+        fail "$path: no 'Values:' after $count variables"
+    }
+
+    set words [regexp -all -inline {\S+} [join [lrange $lines [expr {$row + 1}] end] " "]]
+    if {[llength $words] != $points * ($count + 1)} {
+        fail "$path holds [llength $words] values, [expr {$points * ($count + 1)}] expected"
+    }
+    set columns [dict create]
+    for {set point 0} {$point < $points} {incr point} {
+        set block [lrange $words [expr {$point * ($count + 1)}] [expr {($point + 1) * ($count + 1) - 1}]]
+        if {[lindex $block 0] ne $point} {
+            fail "$path: point [lindex $block 0] where $point was expected"
+        }
+        foreach name $names value [lrange $block 1 end] {
+            if {![is_number $value]} {
+                fail "$path: '$value' of $name is no number"
+            }
+            dict lappend columns $name $value
+        }
+    }
+    if {[dict size $columns] != $count} {
+        fail "$path names a variable twice"
+    }
+    return $columns
+}
+
+proc measure::frequency_index {frequencies target} {
+    set index 0
+    foreach frequency $frequencies {
+        if {abs($frequency - $target) < 1e-3 * $target} {
+            return $index
+        }
+        incr index
+    }
+    fail "the noise plot has no point at $target Hz"
+}
+
+proc measure::noise_split {lines directory} {
+    variable chop_frequency
+    set boltzmann 1.380649e-23
+    set charge 1.602176634e-19
+
+    set bulks [records $lines noise_bulk: 2]
+    set temperatures [records $lines noise_temperature: 1]
+    set networks [records $lines noise_network: 4]
+    set inputs [records $lines noise_ota_input: 2]
+    require $bulks noise_bulk: 1
+    require $temperatures noise_temperature: 1
+    require $networks noise_network: 1
+    require $inputs noise_ota_input: 1
+    lassign [lindex $bulks 0] bulk_p bulk_n
+    set kelvin [expr {[lindex $temperatures 0 0] + 273.15}]
+    lassign [lindex $networks 0] rin_p rin_n rf_p rf_n
+    lassign [lindex $inputs 0] cin_p cin_n
+    foreach value [list $kelvin $rin_p $rin_n $rf_p $rf_n $cin_p $cin_n] {
+        if {$value <= 0} {
+            fail "a temperature, resistance or capacitance of $value"
+        }
+    }
+
+    set plot [noise_plot [file join $directory noise_contributions.raw]]
+    foreach name {frequency onoise_spectrum inoise_spectrum} {
+        if {![dict exists $plot $name]} {
+            fail "the noise plot has no $name"
+        }
+    }
+    set frequencies [dict get $plot frequency]
+    set low [frequency_index $frequencies 1e3]
+    set high [frequency_index $frequencies 20e3]
+    foreach index [list $low $high] {
+        set output [lindex [dict get $plot onoise_spectrum] $index]
+        set input [lindex [dict get $plot inoise_spectrum] $index]
+        if {$output <= 0 || $input <= 0} {
+            fail "no noise at [lindex $frequencies $index] Hz"
+        }
+        lappend gains [expr {$output / $input}]
+    }
+    lassign $gains gain_low gain_high
+
+    # Each device has its total and its generators (r1_thermal, m1.id); a name
+    # that extends another at a '.' or '_' is a generator.
+    set devices {}
+    dict for {name values} $plot {
+        if {![string match onoise* $name] || $name eq "onoise_spectrum"} {
+            continue
+        }
+        set generator 0
+        foreach position [regexp -all -indices -inline {[._]} $name] {
+            set stem [string range $name 0 [expr {[lindex $position 0] - 1}]]
+            if {$stem ne "onoise" && [dict exists $plot $stem]} {
+                set generator 1
+                break
+            }
+        }
+        if {!$generator} {
+            lappend devices $name
+        }
+    }
+
+    # The devices must add up to the total, or one is missing or counted twice.
+    foreach index [list $low $high] {
+        set sum 0.0
+        foreach name $devices {
+            set sum [expr {$sum + [lindex [dict get $plot $name] $index] ** 2}]
+        }
+        set total [expr {[lindex [dict get $plot onoise_spectrum] $index] ** 2}]
+        if {abs($sum - $total) > 1e-6 * $total} {
+            fail "the devices add up to [expr {sqrt($sum)}] V/rtHz at [lindex $frequencies $index] Hz, the total is [expr {sqrt($total)}]"
+        }
+    }
+
+    set network 0.0
+    set others 0.0
+    set network_count 0
+    foreach name $devices {
+        set values [dict get $plot $name]
+        if {[string match *.xfbnet.* $name]} {
+            set network [expr {$network + [lindex $values $low] ** 2}]
+            incr network_count
+        } else {
+            set others [expr {$others + [lindex $values $high] ** 2}]
+        }
+    }
+    if {$network_count == 0} {
+        fail "the noise plot has no device of the feedback network"
+    }
+    set resistors [expr {sqrt($network) / $gain_low}]
+    set ota [expr {sqrt($others) / $gain_high}]
+
+    # Both inputs add, so each term is the worse input's times sqrt(2).
+    set bulk [expr {max(abs($bulk_p), abs($bulk_n))}]
+    set rin [expr {max($rin_p, $rin_n)}]
+    set parallel [expr {max($rin_p * $rf_p / ($rin_p + $rf_p), $rin_n * $rf_n / ($rin_n + $rf_n))}]
+    set capacitance [expr {max($cin_p, $cin_n)}]
+    set shot [expr {sqrt(2.0) * sqrt(2.0 * $charge * $bulk) * $rin}]
+    set chopper [expr {sqrt(2.0) * sqrt(4.0 * $boltzmann * $kelvin * 4.0 * $chop_frequency * $capacitance) * $parallel}]
+    set total [expr {sqrt($resistors ** 2 + $ota ** 2 + $shot ** 2 + $chopper ** 2)}]
+
+    print resistors_nv [expr {1e9 * $resistors}]
+    print ota_nv [expr {1e9 * $ota}]
+    print shot_nv [expr {1e9 * $shot}]
+    print chopper_nv [expr {1e9 * $chopper}]
+    print noise_in_band_nv [expr {1e9 * $total}]
+    print rin_kohm [expr {1e-3 * $rin}]
+    print cin_pf [expr {1e12 * $capacitance}]
+    print bulk_current_na [expr {1e9 * $bulk}]
+}
+
 # MAIN
 
 proc measure::main {arguments} {
@@ -453,10 +654,10 @@ proc measure::main {arguments} {
         set arguments [lassign $arguments word]
         if {$word eq "--log"} {
             set arguments [lassign $arguments log]
-        } elseif {$word in {transfer tone offset settle loop impedance bias}} {
+        } elseif {$word in {transfer tone offset settle loop impedance bias noise_split}} {
             lappend kinds $word
         } else {
-            fail "unknown kind '$word' (transfer, tone, offset, settle, loop, impedance or bias)"
+            fail "unknown kind '$word' (transfer, tone, offset, settle, loop, impedance, bias or noise_split)"
         }
     }
     if {[llength $kinds] == 0} {
@@ -475,8 +676,8 @@ proc measure::main {arguments} {
     set lines [split [read $channel] \n]
     close $channel
     foreach kind $kinds {
-        if {$kind eq "bias"} {
-            bias $lines [file dirname $log]
+        if {$kind in {bias noise_split}} {
+            $kind $lines [file dirname $log]
         } else {
             $kind $lines
         }

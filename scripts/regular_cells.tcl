@@ -4,8 +4,8 @@ set script_name scripts/[file tail [info script]]
 # SIZES
 set unit_length 216             ;# res_high_po_1p41, 50 kOhm at tt
 set rin_strings 2
-set rin_units 20                ;# per string, 1 MOhm
-set rf_units 204                ;# 10.2 MOhm, one unit moves Rf/Rin by 0.49%
+set rin_units 16                ;# per string, 0.8 MOhm
+set rf_units 164                ;# 8.2 MOhm, one unit moves Rf/Rin by 0.61%
 set filter_units 50             ;# 2.5 MOhm per line
 set cf_side 30.0                ;# 1.8 pF, about a quarter of the Rf poly capacitance
 set cin_side 65.0               ;# 8.5 pF, four across each Rin

@@ -242,6 +242,130 @@ check_figures bias_sign [list $measure bias --log [bias_case bias_sign $records 
 check_figures bias_missing_trace [list $measure bias --log [bias_case bias_missing $records {}]] FAIL 0
 check_figures bias_garbled_trace [list $measure bias --log [bias_case bias_garbled $records [list 1 "0 1e-6 0\n"]]] FAIL 0
 
+# NOISE SPLIT CASES
+# The known answer (tests/cases/noise_split): network 3 uV at 1 kHz over a gain
+# of 20 is 150 nV, the rest 1 uV at 20 kHz over a gain of 10 is 100 nV, 7 nA
+# through 500 kOhm and 1.2 pF at 27 C add 33.49 and 26.86 nV.
+
+proc read_case {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc noise_case {name log raw} {
+    set directory [file join [pwd] build tests $name]
+    file delete -force $directory
+    file mkdir $directory
+    set channel [open [file join $directory run.log] w]
+    puts -nonewline $channel $log
+    close $channel
+    if {$raw ne ""} {
+        set channel [open [file join $directory noise_contributions.raw] w]
+        puts -nonewline $channel $raw
+        close $channel
+    }
+    return [file join $directory run.log]
+}
+
+# Edits of an ASCII plot: the points in reverse order, or the devices that match dropped.
+proc raw_parts {raw} {
+    set at [string first "Values:\n" $raw]
+    set blocks {}
+    foreach block [split [string map [list "\n\n" \x01] [string range $raw [expr {$at + 8}] end]] \x01] {
+        if {[string trim $block] ne ""} {
+            lappend blocks [split [string trimleft $block \n] \n]
+        }
+    }
+    return [list [string range $raw 0 [expr {$at + 7}]] $blocks]
+}
+
+proc raw_join {head blocks} {
+    set text $head
+    set point 0
+    foreach block $blocks {
+        set first [regsub {^ \d+\t} [lindex $block 0] " $point\t"]
+        append text [join [linsert [lrange $block 1 end] 0 $first] \n] "\n\n"
+        incr point
+    }
+    return $text
+}
+
+proc raw_reversed {raw} {
+    lassign [raw_parts $raw] head blocks
+    return [raw_join $head [lreverse $blocks]]
+}
+
+proc raw_dropped {raw pattern} {
+    lassign [raw_parts $raw] head blocks
+    set kept {}
+    set dropped {}
+    set index 0
+    set lines {}
+    foreach line [split $head \n] {
+        if {[regexp {^\t(\d+)\t(\S+)\t(\S+)$} $line -> number name type]} {
+            if {[string match $pattern $name]} {
+                lappend dropped $number
+                continue
+            }
+            set line "\t$index\t$name\t$type"
+            incr index
+        }
+        lappend lines $line
+    }
+    set head [regsub {No. Variables: \d+} [join $lines \n] "No. Variables: $index"]
+    set edited {}
+    foreach block $blocks {
+        set rows {}
+        set number 0
+        foreach row $block {
+            if {$number ni $dropped} {
+                lappend rows $row
+            }
+            incr number
+        }
+        lappend edited $rows
+    }
+    return [raw_join $head $edited]
+}
+
+set base [file join $cases noise_split]
+set log [read_case [file join $base run.log]]
+set raw [read_case [file join $base noise_contributions.raw]]
+set known {resistors_nv 150 ota_nv 100 shot_nv 33.4892 chopper_nv 26.8641 noise_in_band_nv 185.319}
+set reversed_log [string map {
+    "noise_bulk: -7e-09 5e-09" "noise_bulk: 5e-09 -7e-09"
+    "noise_network: 500000 490000 1e+07 9.8e+06" "noise_network: 490000 500000 9.8e+06 1e+07"
+    "noise_ota_input: 1.2e-12 1e-12" "noise_ota_input: 1e-12 1.2e-12"
+} $log]
+
+check_figures noise_split_known [list $measure noise_split --log [noise_case noise_split_known $log $raw]] $known 1e-3
+check_figures noise_split_inputs_reversed \
+    [list $measure noise_split --log [noise_case noise_split_inputs_reversed $reversed_log $raw]] $known 1e-3
+check_figures noise_split_points_reversed \
+    [list $measure noise_split --log [noise_case noise_split_points_reversed $log [raw_reversed $raw]]] $known 1e-3
+
+# With the frequencies swapped the network is read at 20 kHz (1 uV over 10)
+# and the rest at 1 kHz (1.28 uV over 20), which must move the figure.
+set swapped [string map {1.000000000000000e+03 2.000000000000000e+04 2.000000000000000e+04 1.000000000000000e+03} $raw]
+check_figures noise_split_swapped_frequency [list $measure noise_split --log [noise_case noise_split_swapped $log $swapped]] \
+    {resistors_nv 100 ota_nv 64.0312 noise_in_band_nv 126.266} 1e-3
+
+set garbled [string map {8.000000000000000e-07 8.0q-07} $raw]
+set no_bulk [regsub -line {^noise_bulk:.*\n} $log ""]
+set integrated [string map {"Noise Spectral Density Curves" "Integrated Noise"} $raw]
+set no_1k [string map {1.000000000000000e+03 2.000000000000000e+03} $raw]
+check_figures noise_split_missing_device [list $measure noise_split --log \
+    [noise_case noise_split_missing_device $log [raw_dropped $raw *xrrin_p1_1*]]] FAIL 0
+check_figures noise_split_garbled [list $measure noise_split --log [noise_case noise_split_garbled $log $garbled]] FAIL 0
+check_figures noise_split_short [list $measure noise_split --log \
+    [noise_case noise_split_short $log [string range $raw 0 end-30]]] FAIL 0
+check_figures noise_split_no_bulk [list $measure noise_split --log [noise_case noise_split_no_bulk $no_bulk $raw]] FAIL 0
+check_figures noise_split_no_plot [list $measure noise_split --log [noise_case noise_split_no_plot $log ""]] FAIL 0
+check_figures noise_split_integrated [list $measure noise_split --log [noise_case noise_split_integrated $log $integrated]] FAIL 0
+check_figures noise_split_no_1k [list $measure noise_split --log [noise_case noise_split_no_1k $log $no_1k]] FAIL 0
+
 # PROBE ARITHMETIC
 # The stability bench's Tian probe arithmetic on a loop whose gain is known exactly.
 set work [file join [pwd] build tests]
@@ -293,6 +417,56 @@ merge_case wireload_good "# estimates\noutp 20\n" 1
 merge_case wireload_unknown_net "nonet 20\n" 0
 merge_case wireload_bad_value "outp twenty\n" 0
 merge_case wireload_on_vss "vss 20\n" 0
+
+# CROSSINGS CASES
+# Saved signoff sim output: operating_point met, bias_startup missed, and a bench
+# that printed nothing (row quiet). Edited copies are garbled, short or doubled.
+
+set crossings [file join $root scripts crossings.tcl]
+set operating_rows {headroom_m1 headroom_mrs alpha ppf_loop}
+
+proc crossings_case {name log rows expect_status expected} {
+    global crossings
+    lassign [run_script [list $crossings --read $log {*}$rows]] status output
+    set detail ""
+    if {$status != $expect_status} {
+        append detail "exit $status, $expect_status expected; "
+    }
+    foreach line $expected {
+        if {[lsearch -exact [split $output \n] $line] < 0} {
+            append detail "no line '$line'; "
+        }
+    }
+    report $name [expr {$detail eq ""}] "$detail$output"
+}
+
+proc edited_log {name from to {drop ""}} {
+    global cases
+    set channel [open [file join $cases crossings_met.log] r]
+    set text [string map [list $from $to] [read $channel]]
+    close $channel
+    if {$drop ne ""} {
+        set text [join [lsearch -all -inline -not [split $text \n] $drop] \n]
+    }
+    return [write_log $name $text]
+}
+
+crossings_case crossings_met [file join $cases crossings_met.log] $operating_rows 0 \
+    {{row headroom_m1: met 79.80583 mV} {row headroom_mrs: met 135.5475 mV} \
+     {row alpha: met 0.7307227} {row ppf_loop: met 0.7847443}}
+crossings_case crossings_missed [file join $cases crossings_missed.log] {bias_startup} 1 \
+    {{row bias_startup: missed 600 us}}
+crossings_case crossings_silent [file join $cases crossings_silent.log] {quiet} 1 \
+    {{row quiet: not measured}}
+crossings_case crossings_garbled [edited_log crossings_garbled 79.80583 79.8x583] $operating_rows 1 \
+    {{row headroom_m1: unread} {row alpha: met 0.7307227}}
+crossings_case crossings_no_limit [edited_log crossings_no_limit "(at least 50) " ""] $operating_rows 1 \
+    {{row headroom_m1: unread} {row headroom_mrs: unread}}
+crossings_case crossings_short [edited_log crossings_short "" "" "row alpha,*"] $operating_rows 1 \
+    {{row alpha: no line} {row ppf_loop: met 0.7847443}}
+crossings_case crossings_twice [edited_log crossings_twice "row ppf_loop" "row alpha"] $operating_rows 1 \
+    {{row alpha: twice} {row ppf_loop: no line}}
+crossings_case crossings_no_file [file join $cases crossings_absent.log] $operating_rows 1 {}
 
 puts ""
 foreach miss $known_misses {

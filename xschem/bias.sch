@@ -9,13 +9,13 @@ C {iopin.sym} -400 -260 0 0 {name=p2 lab=vss}
 C {opin.sym} -400 -220 0 0 {name=p3 lab=ib_ota}
 C {opin.sym} -400 -180 0 0 {name=p4 lab=ib_cmfb}
 T {CORE} 0 -420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MPA L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MPA L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 1 {name=l5 lab=na}
 C {lab_pin.sym} -20 -300 0 0 {name=l6 lab=vp}
 C {lab_pin.sym} 20 -330 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 20 -300 0 1 {name=l8 lab=vdd}
-T {long L for supply rejection} 60 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MPB L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {long and larger than the first cut, the mirrors hold the OTA current to a few percent under mismatch} 60 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MPB L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -270 0 1 {name=l9 lab=vp}
 C {lab_pin.sym} 280 -300 0 0 {name=l10 lab=vp}
 C {lab_pin.sym} 320 -330 0 1 {name=l11 lab=vdd}
@@ -113,25 +113,25 @@ C {lab_pin.sym} 320 430 0 1 {name=l69 lab=na}
 C {lab_pin.sym} 320 400 0 1 {name=l70 lab=vss}
 T {injects until na rises} 360 390 0 0 0.2 0.2 {}
 T {OUTPUTS} 0 540 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=MO1A L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=MO1A L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 690 0 1 {name=l71 lab=ib_ota}
 C {lab_pin.sym} -20 660 0 0 {name=l72 lab=vp}
 C {lab_pin.sym} 20 630 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 20 660 0 1 {name=l74 lab=vdd}
 T {two units of MPB give 1 uA} 60 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 250 660 0 0 {name=MO1B L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 250 660 0 0 {name=MO1B L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 690 0 1 {name=l75 lab=ib_ota}
 C {lab_pin.sym} 230 660 0 0 {name=l76 lab=vp}
 C {lab_pin.sym} 270 630 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 270 660 0 1 {name=l78 lab=vdd}
 T {unit of MO1A} 310 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 660 0 0 {name=MO2A L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 660 0 0 {name=MO2A L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 690 0 1 {name=l79 lab=ib_cmfb}
 C {lab_pin.sym} 480 660 0 0 {name=l80 lab=vp}
 C {lab_pin.sym} 520 630 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 520 660 0 1 {name=l82 lab=vdd}
 T {unit of MO1A} 560 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 750 660 0 0 {name=MO2B L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 750 660 0 0 {name=MO2B L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 770 690 0 1 {name=l83 lab=ib_cmfb}
 C {lab_pin.sym} 730 660 0 0 {name=l84 lab=vp}
 C {lab_pin.sym} 770 630 0 1 {name=l85 lab=vdd}

@@ -24,13 +24,13 @@ C {lab_pin.sym} 620 -30 0 1 {name=l5 lab=vfb}
 C {lab_pin.sym} 620 30 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 580 0 0 0 {name=l7 lab=ibias}
 C {lab_pin.sym} 620 0 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MPD L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {vfb diode, long so the FVF mirror input sits near vdd-0.25} 1060 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MPD L=16 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {vfb diode, long so the FVF mirror input sits near vdd-0.25, large for matching} 1060 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 30 0 1 {name=l9 lab=vfb}
 C {lab_pin.sym} 1020 -30 0 1 {name=l10 lab=vdd}
 C {lab_pin.sym} 980 0 0 0 {name=l11 lab=vfb}
 C {lab_pin.sym} 1020 0 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=MVS L=4 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=MVS L=16 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {vb1 feed 0.18 uA} 1460 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 30 0 1 {name=l13 lab=vb1}
 C {lab_pin.sym} 1420 -30 0 1 {name=l14 lab=vdd}
@@ -42,18 +42,18 @@ C {lab_pin.sym} 1820 -30 0 1 {name=l17 lab=vb1}
 C {lab_pin.sym} 1820 30 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 1780 0 0 0 {name=l19 lab=vb1}
 C {lab_pin.sym} 1820 0 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 0 0 0 {name=MRS L=4 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {replica feed 0.29 uA} 2260 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 0 0 0 {name=MRS L=4 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {replica feed, own low-overdrive gate so it stays saturated at slow_cold} 2260 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2220 30 0 1 {name=l21 lab=cr}
 C {lab_pin.sym} 2220 -30 0 1 {name=l22 lab=vdd}
-C {lab_pin.sym} 2180 0 0 0 {name=l23 lab=vfb}
+C {lab_pin.sym} 2180 0 0 0 {name=l23 lab=vfr}
 C {lab_pin.sym} 2220 0 0 1 {name=l24 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 200 0 0 {name=M1R L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {replica of M1 at its current density} 260 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 220 230 0 1 {name=l25 lab=pr}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 200 200 0 0 {name=MR L=0.9 W=2.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+T {replica of MF, same finger width and current density} 260 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 230 0 1 {name=l25 lab=nr}
 C {lab_pin.sym} 220 170 0 1 {name=l26 lab=cr}
-C {lab_pin.sym} 180 200 0 0 {name=l27 lab=pr}
-C {lab_pin.sym} 220 200 0 1 {name=l28 lab=cr}
+C {lab_pin.sym} 180 200 0 0 {name=l27 lab=cr}
+C {lab_pin.sym} 220 200 0 1 {name=l28 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=M2RP L=1 W=23 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {replica of M2, bulk on inp, M2 density} 660 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 230 0 1 {name=l29 lab=vg}
@@ -66,55 +66,55 @@ C {lab_pin.sym} 1020 230 0 1 {name=l33 lab=vg}
 C {lab_pin.sym} 1020 170 0 1 {name=l34 lab=pr}
 C {lab_pin.sym} 980 200 0 0 {name=l35 lab=vg}
 C {lab_pin.sym} 1020 200 0 1 {name=l36 lab=inn}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1400 200 0 0 {name=MF L=0.9 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-T {native follower, narrow so its Vgs leaves M2 drain headroom at ff} 1460 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1400 200 0 0 {name=MF L=0.9 W=81 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+T {native follower, narrow fingers like MR, weak inversion so its Vgs stays small} 1460 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 170 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1420 230 0 1 {name=l38 lab=vcr}
 C {lab_pin.sym} 1380 200 0 0 {name=l39 lab=cr}
 C {lab_pin.sym} 1420 200 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 200 0 0 {name=MAa L=20 W=4.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 200 0 0 {name=MAa L=20 W=8.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {I_B sink upper half, low gm for noise} 1860 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 170 0 1 {name=l41 lab=ra}
 C {lab_pin.sym} 1820 230 0 1 {name=l42 lab=ma}
 C {lab_pin.sym} 1780 200 0 0 {name=l43 lab=vb1}
 C {lab_pin.sym} 1820 200 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 200 0 0 {name=MA2a L=20 W=4.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 200 0 0 {name=MA2a L=20 W=8.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {I_B sink lower half} 2260 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2220 170 0 1 {name=l45 lab=ma}
 C {lab_pin.sym} 2220 230 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 2180 200 0 0 {name=l47 lab=vb1}
 C {lab_pin.sym} 2220 200 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=MAb L=20 W=4.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=MAb L=20 W=8.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {I_B sink upper half, low gm for noise} 260 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 370 0 1 {name=l49 lab=rb}
 C {lab_pin.sym} 220 430 0 1 {name=l50 lab=mb}
 C {lab_pin.sym} 180 400 0 0 {name=l51 lab=vb1}
 C {lab_pin.sym} 220 400 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=MA2b L=20 W=4.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=MA2b L=20 W=8.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {I_B sink lower half} 660 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 370 0 1 {name=l53 lab=mb}
 C {lab_pin.sym} 620 430 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 580 400 0 0 {name=l55 lab=vb1}
 C {lab_pin.sym} 620 400 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 400 0 0 {name=M1a L=4 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {FVF shunt, large gate area compensates the shunt loop} 1060 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 400 0 0 {name=M1a L=6 W=60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {FVF shunt, bulk on vdd: the body effect widens the window between M1 and M2 saturation} 1060 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 430 0 1 {name=l57 lab=p}
 C {lab_pin.sym} 1020 370 0 1 {name=l58 lab=vcr}
 C {lab_pin.sym} 980 400 0 0 {name=l59 lab=ra}
-C {lab_pin.sym} 1020 400 0 1 {name=l60 lab=vcr}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 400 0 0 {name=M1b L=4 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {FVF shunt, large gate area compensates the shunt loop} 1460 440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 400 0 1 {name=l60 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 400 0 0 {name=M1b L=6 W=60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {FVF shunt, bulk on vdd: the body effect widens the window between M1 and M2 saturation} 1460 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 430 0 1 {name=l61 lab=q}
 C {lab_pin.sym} 1420 370 0 1 {name=l62 lab=vcr}
 C {lab_pin.sym} 1380 400 0 0 {name=l63 lab=rb}
-C {lab_pin.sym} 1420 400 0 1 {name=l64 lab=vcr}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 400 0 0 {name=M2a L=1 W=150 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 400 0 1 {name=l64 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 400 0 0 {name=M2a L=1 W=300 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {bulk driven, W/L 150, own well} 1860 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 430 0 1 {name=l65 lab=ra}
 C {lab_pin.sym} 1820 370 0 1 {name=l66 lab=p}
 C {lab_pin.sym} 1780 400 0 0 {name=l67 lab=vg}
 C {lab_pin.sym} 1820 400 0 1 {name=l68 lab=inp}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 400 0 0 {name=M2b L=1 W=150 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 400 0 0 {name=M2b L=1 W=300 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {bulk driven, W/L 150, own well} 2260 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2220 430 0 1 {name=l69 lab=rb}
 C {lab_pin.sym} 2220 370 0 1 {name=l70 lab=q}
@@ -281,3 +281,20 @@ T {vg about 20 mV from replica current} 240 1840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 1770 0 0 {name=l177 lab=vg}
 C {lab_pin.sym} 200 1830 0 0 {name=l178 lab=vss}
 C {lab_pin.sym} 180 1800 0 0 {name=l179 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1400 0 0 {name=MPR L=4 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {replica feed diode, weak inversion} 1060 1440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 1430 0 1 {name=l300 lab=vfr}
+C {lab_pin.sym} 1020 1370 0 1 {name=l301 lab=vdd}
+C {lab_pin.sym} 980 1400 0 0 {name=l302 lab=vfr}
+C {lab_pin.sym} 1020 1400 0 1 {name=l303 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1400 0 0 {name=MBR L=20 W=2.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {replica feed sink 0.29 uA} 1460 1440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 1370 0 1 {name=l304 lab=vfr}
+C {lab_pin.sym} 1420 1430 0 1 {name=l305 lab=vss}
+C {lab_pin.sym} 1380 1400 0 0 {name=l306 lab=ibias}
+C {lab_pin.sym} 1420 1400 0 1 {name=l307 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 600 1800 0 0 {name=RR L=4700 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {PTAT drop, vcr - P tracks the vdsat of M1} 640 1840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 1770 0 0 {name=l308 lab=nr}
+C {lab_pin.sym} 600 1830 0 0 {name=l309 lab=pr}
+C {lab_pin.sym} 580 1800 0 0 {name=l310 lab=vss}
