@@ -25,6 +25,9 @@ tools:
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not installed"; exit 1; }
 	@command -v signoff >/dev/null || { echo "error: signoff is not installed"; exit 1; }
 	@command -v tclsh >/dev/null || { echo "error: tclsh is not installed"; exit 1; }
+	@command -v magic >/dev/null || { echo "error: magic is not installed"; exit 1; }
+	@command -v netgen >/dev/null || { echo "error: netgen is not installed"; exit 1; }
+	@command -v klayout >/dev/null || { echo "error: klayout is not installed"; exit 1; }
 
 # NETLISTS
 netlists: tools $(NETLISTS)
@@ -36,7 +39,7 @@ build/sim/%.spice: xschem/%.sch xschem/%.sym wireload/%.txt scripts/netlist.tcl
 # LAYOUT
 # Magic exits 0 even when the script fails, so the rule deletes the GDS first
 # and fails unless the script wrote it again.
-layout: $(LAYOUTS)
+layout: tools $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl
 	@test -d "$$PDK_ROOT/sky130A" || { echo "error: no sky130A kit under PDK_ROOT ($$PDK_ROOT)"; exit 1; }

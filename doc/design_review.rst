@@ -58,13 +58,16 @@ First review
      - major
      - lvt transmission gates, 17 kOhm or less from 0.4 to 1.4 V at
        slow_cold.
-     - ``chopper_ron`` bench (outside CI); ``noise`` and ``pm_diff`` rows
+     - ``ron`` row of ``signoff/chopper_in.toml`` on the extracted input
+       chopper; the R_on sweep in ``make crossings``; ``noise`` and
+       ``pm_diff`` rows
    * - R7
      - alpha read as gm7/gm4 misses M6's degeneration, so the PPF pair can
        latch while alpha reads 0.7.
      - critical
      - Both alpha and the PPF loop gain are held between 0 and 1.
-     - ``alpha`` and ``ppf_loop`` rows, 20 samples, three corners
+     - ``alpha`` and ``ppf_loop`` rows of ``signoff/operating_point.toml``,
+       20 samples, three corners
    * - R8
      - Only the outer loops were probed.
      - major

@@ -48,8 +48,8 @@ C {lab_pin.sym} 2220 30 0 1 {name=l21 lab=cr}
 C {lab_pin.sym} 2220 -30 0 1 {name=l22 lab=vdd}
 C {lab_pin.sym} 2180 0 0 0 {name=l23 lab=vfr}
 C {lab_pin.sym} 2220 0 0 1 {name=l24 lab=vdd}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 200 200 0 0 {name=MR L=0.9 W=2.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-T {replica of MF, same finger width and current density} 260 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 200 200 0 0 {name=MR L=0.9 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+T {replica of MF, one finger of the same width} 260 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 230 0 1 {name=l25 lab=nr}
 C {lab_pin.sym} 220 170 0 1 {name=l26 lab=cr}
 C {lab_pin.sym} 180 200 0 0 {name=l27 lab=cr}
@@ -66,8 +66,8 @@ C {lab_pin.sym} 1020 230 0 1 {name=l33 lab=vg}
 C {lab_pin.sym} 1020 170 0 1 {name=l34 lab=pr}
 C {lab_pin.sym} 980 200 0 0 {name=l35 lab=vg}
 C {lab_pin.sym} 1020 200 0 1 {name=l36 lab=inn}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1400 200 0 0 {name=MF L=0.9 W=81 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-T {native follower, narrow fingers like MR, weak inversion so its Vgs stays small} 1460 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1400 200 0 0 {name=MF L=0.9 W=120 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+T {native follower, 4 um fingers like MR, weak inversion so its Vgs stays small} 1460 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 170 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1420 230 0 1 {name=l38 lab=vcr}
 C {lab_pin.sym} 1380 200 0 0 {name=l39 lab=cr}
@@ -132,14 +132,14 @@ C {lab_pin.sym} 620 630 0 1 {name=l77 lab=xb}
 C {lab_pin.sym} 620 570 0 1 {name=l78 lab=p}
 C {lab_pin.sym} 580 600 0 0 {name=l79 lab=vg}
 C {lab_pin.sym} 620 600 0 1 {name=l80 lab=inn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 600 0 0 {name=M4a L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {load diode, 64 um2 for alpha matching} 1060 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 600 0 0 {name=M4a L=4 W=20.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {load diode, 82 um2, halves of 10.3 um stay in the model bin of the whole} 1060 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 570 0 1 {name=l81 lab=xa}
 C {lab_pin.sym} 1020 630 0 1 {name=l82 lab=sa}
 C {lab_pin.sym} 980 600 0 0 {name=l83 lab=xa}
 C {lab_pin.sym} 1020 600 0 1 {name=l84 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 600 0 0 {name=M4b L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {load diode, 64 um2 for alpha matching} 1460 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 600 0 0 {name=M4b L=4 W=20.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {load diode, 82 um2, halves of 10.3 um stay in the model bin of the whole} 1460 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 570 0 1 {name=l85 lab=xb}
 C {lab_pin.sym} 1420 630 0 1 {name=l86 lab=sb}
 C {lab_pin.sym} 1380 600 0 0 {name=l87 lab=xb}
@@ -156,26 +156,26 @@ C {lab_pin.sym} 2220 570 0 1 {name=l93 lab=sb}
 C {lab_pin.sym} 2220 630 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 2180 600 0 0 {name=l95 lab=vb1}
 C {lab_pin.sym} 2220 600 0 1 {name=l96 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 800 0 0 {name=M7a L=4 W=10.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {PPF, alpha 0.73, 20 um2 or more for matching} 260 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 800 0 0 {name=M7a L=4 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {PPF, alpha 0.73, halves of 7 um stay in the model bin of the whole} 260 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 770 0 1 {name=l97 lab=xa}
 C {lab_pin.sym} 220 830 0 1 {name=l98 lab=vss}
 C {lab_pin.sym} 180 800 0 0 {name=l99 lab=xb}
 C {lab_pin.sym} 220 800 0 1 {name=l100 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 800 0 0 {name=M7b L=4 W=10.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {PPF, alpha 0.73, 20 um2 or more for matching} 660 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 800 0 0 {name=M7b L=4 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {PPF, alpha 0.73, halves of 7 um stay in the model bin of the whole} 660 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 770 0 1 {name=l101 lab=xb}
 C {lab_pin.sym} 620 830 0 1 {name=l102 lab=vss}
 C {lab_pin.sym} 580 800 0 0 {name=l103 lab=xa}
 C {lab_pin.sym} 620 800 0 1 {name=l104 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 800 0 0 {name=M5a L=2 W=9.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {load mirror, short L keeps the Xa pole up} 1060 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 800 0 0 {name=M5a L=2.95 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {load mirror, short L keeps the Xa pole up, halves of 7 um} 1060 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 770 0 1 {name=l105 lab=fa}
 C {lab_pin.sym} 1020 830 0 1 {name=l106 lab=vss}
 C {lab_pin.sym} 980 800 0 0 {name=l107 lab=xa}
 C {lab_pin.sym} 1020 800 0 1 {name=l108 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 800 0 0 {name=M5b L=2 W=9.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {load mirror, short L keeps the Xa pole up} 1460 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 800 0 0 {name=M5b L=2.95 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {load mirror, short L keeps the Xa pole up, halves of 7 um} 1460 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 770 0 1 {name=l109 lab=fb}
 C {lab_pin.sym} 1420 830 0 1 {name=l110 lab=vss}
 C {lab_pin.sym} 1380 800 0 0 {name=l111 lab=xb}
@@ -240,7 +240,7 @@ C {lab_pin.sym} 620 1230 0 1 {name=l149 lab=outp}
 C {lab_pin.sym} 620 1170 0 1 {name=l150 lab=cb}
 C {lab_pin.sym} 580 1200 0 0 {name=l151 lab=gb}
 C {lab_pin.sym} 620 1200 0 1 {name=l152 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1200 0 0 {name=M13a L=2 W=9.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1200 0 0 {name=M13a L=2.95 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {output sink a to outp, sized as M5} 1060 1240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 1170 0 1 {name=l153 lab=da}
 C {lab_pin.sym} 1020 1230 0 1 {name=l154 lab=vss}
@@ -252,7 +252,7 @@ C {lab_pin.sym} 1420 1170 0 1 {name=l157 lab=outp}
 C {lab_pin.sym} 1420 1230 0 1 {name=l158 lab=da}
 C {lab_pin.sym} 1380 1200 0 0 {name=l159 lab=xa}
 C {lab_pin.sym} 1420 1200 0 1 {name=l160 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1200 0 0 {name=M13b L=2 W=9.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1200 0 0 {name=M13b L=2.95 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {output sink b to outn, sized as M5} 1860 1240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 1170 0 1 {name=l161 lab=db}
 C {lab_pin.sym} 1820 1230 0 1 {name=l162 lab=vss}
