@@ -42,8 +42,8 @@ First review
      - The kit lumps Rf's distributed capacitance at its ends, and a narrow
        Rf breaks the ratio across the res corners.
      - major
-     - One unit width for every resistor, Rf as a chain of 204 units,
-       explicit Cc and Cf.
+     - One unit width for every resistor, Rf as a chain of 164 units
+       (204 in the first cut), explicit Cc and Cf.
      - ``pm_diff`` row with the segmented network; ``gain`` row at both
        extreme corners
    * - R5
@@ -132,7 +132,7 @@ written.
      - critical
      - Cf of 1.8 pF across each Rf and 34 pF across each Rin, so that
        Rin Cin matches Rf Cf and the feedback factor and the signal gain are
-       flat past 20 kHz. Rf is simulated as 204 series units.
+       flat past 20 kHz. Rf is simulated as 164 series units.
      - ``pm_diff`` row; ``noise`` row
    * - S2
      - No run combined full-scale input with OTA offset, so clipping at the

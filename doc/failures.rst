@@ -140,6 +140,51 @@ Simulator mode
    by 10% from a plain ngspice run. Block runs now use the same start-up file,
    and the bias resistor was retuned in that mode.
 
+Layout
+------
+
+Model bins of split devices
+   The first drawn OTA read 2.7 dB less open-loop gain extracted than on
+   its schematic. Magic extracts every unit of a split device as its own
+   instance, and ngspice picks the BSIM4 bin from each instance's width, so
+   halves of M7 (5.45 um), M5 and M13 (4.75 um) and the sinks (4.3 um)
+   fell into narrower bins than the whole devices and alpha dropped. M4, M7,
+   M5 and M13 are now sized so that every half is at least 7 um, the sinks
+   are drawn whole as ``MAa MAb MA2b MA2a``, and MF and MR use 4 um fingers.
+   The extracted gain is now within 0.3 dB of the schematic.
+
+Clock coupling in the input chopper
+   The first clean chopper layout gave 4.4 uV of offset at tt with no
+   mismatch. The ph1 inverter sat next to op's switch and the ph2 inverter
+   next to on's, so op and on saw about 0.09 fF of unequal clock coupling,
+   about 0.23 fC at each edge. Tap bars and vss lines now shield the
+   outputs from the phase lines, and the offset is 0.05 uV.
+
+Unequal a and b wiring in the OTA
+   The first OTA wiring left fa and fb 25% apart in capacitance, because
+   every riser and gate contact sat on one side of its unit and the tracks
+   were in name order. Risers, gate contacts and tracks are now mirrored
+   about the axis, and every a/b pair is within about 2% (ma/mb moved from
+   5.2% to 0.8% once ra and rb took the tracks next to vb1 and vss).
+
+Magic batch errors
+   Magic exits 0 after a Tcl error in a batch script. Both scripts now
+   stop with exit status 1 on an error, and the make rule deletes the GDS
+   first and fails unless it was written again.
+
+Wrong width on the drawn MF in plain ngspice
+   A deck run without signoff's start-up file stops with "could not find a
+   valid modelname" for MF (120 um in 30 fingers), because plain ngspice
+   bins by total width and the native bins end at 101 um. signoff runs
+   ngspice with ``ngbehavior=hsa``, which bins by finger width; a deck run
+   by hand needs the same setting.
+
+Layout extraction and the schematic netlist
+   A ``[[cell]]`` layout key in a configuration whose ``[library]`` names a
+   netlist is ignored without a word, so the first runs with the layout key
+   still simulated the schematic. Both drawn cells now empty their
+   ``netlist`` key in ``signoff/twiba.toml``.
+
 Benches
 -------
 
@@ -159,7 +204,19 @@ Settling rounded to zero
 
 alpha rows sampled at typical only
    signoff draws mismatch samples at the typical corner unless a row names
-   its corners, so ``signoff/ota_alpha.toml`` first ran its 20 samples at tt
+   its corners, so ``signoff/ota_alpha.toml`` (since replaced by
+   ``signoff/operating_point.toml``) first ran its 20 samples at tt
    alone, while the porting note gave figures for all three corners from
    ``signoff sim`` runs. Both rows now name tt, slow_cold and fast_hot, and
    ``signoff run signoff/ota_alpha.toml`` makes 60 runs a row.
+
+Two-point AC run with one point
+   ngspice 45 returns a single point for ``ac lin 2 1 20k``, so the noise
+   bench found no 20 kHz admittance to read C_in from. It now asks for
+   three points.
+
+Noise vectors taken as figures
+   Printing the per-device noise vectors put lines of the form
+   ``onoise_rsource_p = (...)`` in the run log, which signoff reads as
+   figures without a value. The bench now writes the noise plot to a file
+   beside the log, and ``measure.tcl noise_split`` reads it there.

@@ -16,43 +16,60 @@ Both choppers sit inside the resistive feedback network, so the resistors see DC
 
 ## Results
 
-Every row of the specification and of the project, worst case over the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, −40 C, res and cap high) and fast_hot (ff, 1.98 V, 105 C, res and cap low), at input CM 0.5 and 1.1 V where the row says so, and over 20 fixed-seed mismatch samples where it has samples. All figures are from the schematic netlists (junction areas and estimated wire loads), made by `signoff run signoff/twiba.toml` and `signoff run signoff/ota_alpha.toml` in `make test` of this commit. No figure is from an extracted layout or from the model yet.
+Every row of the specification and of the project, worst case over the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, −40 C, res and cap high) and fast_hot (ff, 1.98 V, 105 C, res and cap low), at input CM 0.5 and 1.1 V where the row says so, and over 20 fixed-seed mismatch samples where it has samples. The figures come from the fresh-clone run of `.ci/run` (`make test`) on commit bd0b773. In the `twiba` rows the OTA and the input chopper are their extracted layouts (Magic, capacitance only), and the other cells are schematic netlists with junction areas and estimated wire loads. The `operating_point` rows read device operating points, so that configuration keeps every cell a schematic. No figure is from the model yet.
 
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| function_tt: transfer error over ±25 mV, chopping, typical | ≤ 2 % | 0.54 % | tt, CM 1.1 V | met |
-| function: transfer error over ±25 mV, chopping | ≤ 2 % | 0.82 % | slow_cold, CM 1.1 V | met |
-| offset_cm_low: residual offset, CM 0.5 V, 3σ | ±100 µV | −20.1 µV | fast_hot | met |
-| offset_cm_high: residual offset, CM 1.1 V, 3σ | ±100 µV | −10.2 µV | tt | met |
-| gain: closed-loop gain, chopping | 19.6 to 20.4 | 19.84 to 20.02 | slow_cold, CM 1.1 V | met |
-| cmrr: DC CMRR, CM 0.5 to 1.1 V, every sample | ≥ 80 dB | 90.9 dB | fast_hot | met |
-| pm_diff: differential loop phase margin, choppers static | ≥ 55° | 76.8° | fast_hot, CM 0.5 V | met |
-| pm_cm: common-mode loop phase margin, choppers static | ≥ 55° | 76.8° | fast_hot, CM 0.5 V | met |
-| noise: input-referred at 20 kHz, .noise, choppers static (an estimate) | ≤ 200 nV/√Hz | 156 nV/√Hz | fast_hot, CM 1.1 V | met |
-| startup: output average within 1% after a 10 µs ramp | ≤ 500 µs | 290 µs | slow_cold, CM 1.1 V | met |
-| power: supply power at typical | ≤ 45 µW | 33.1 µW | tt | met |
-| junction: bulk-source forward bias at 105 C, CM 0.5 to 1.1 V | ≤ 300 mV | 170 mV | slow_cold process | met |
-| bias_startup: bias within 5% after 10 µs and 1 ms ramps | ≤ 500 µs | 1 µs | slow_cold | met |
-| model_gain: model against transistors, closed-loop gain | ≤ 0.5 % | not built | | pending |
-| gain_1k (project): gain at 1 kHz through the filter | 19.6 to 20.4 | 19.95 to 20.11 | slow_cold, CM 0.5 V | met |
-| pm_inner (project): FVF shunt and mirror loops, estimate from the driving-point impedance | ≥ 55° | 64.2° | slow_cold, CM 0.5 V | met |
-| gain_full_scale (project): chopped gain at ±25 mV under mismatch, every sample | 19.6 to 20.4 | 19.72 | slow_cold | met |
-| alpha (project): gm7/gm4 of the PPF pair, every sample | 0 to 1 | 0.72 to 0.83 | slow_cold | met |
-| ppf_loop (project): (gm7/gm4)(1 + gm4 r6), every sample | 0 to 1 | 0.77 to 0.88 | slow_cold | met |
-| offset stretch, CM 0.5 and 1.1 V, 3σ | ±30 µV | −20.1 µV | fast_hot | met (stretch) |
-| cmrr stretch | ≥ 90 dB | 90.9 dB | fast_hot | met (stretch) |
+| Row | Limit | Figure | Where | Netlists | Status |
+|---|---|---|---|---|---|
+| function_tt: transfer error over ±25 mV, chopping, typical | ≤ 2 % | 0.55 % | tt, CM 1.1 V | extracted core | met |
+| function: transfer error over ±25 mV, chopping | ≤ 2 % | 0.67 % | slow_cold, CM 1.1 V | extracted core | met |
+| offset_cm_low: residual offset, CM 0.5 V, 3σ | ±100 µV | −17.0 µV | fast_hot | extracted core | met |
+| offset_cm_high: residual offset, CM 1.1 V, 3σ | ±100 µV | 14.5 µV | slow_cold | extracted core | met |
+| gain: closed-loop gain, chopping | 19.6 to 20.4 | 19.87 to 20.04 | slow_cold, CM 1.1 V | extracted core | met |
+| cmrr: DC CMRR, CM 0.5 to 1.1 V, every sample | ≥ 80 dB | 90.6 dB | fast_hot | extracted core | met |
+| pm_diff: differential loop phase margin, choppers static | ≥ 55° | 73.0° | fast_hot, CM 0.5 V | extracted core | met |
+| pm_cm: common-mode loop phase margin, choppers static | ≥ 55° | 76.5° | fast_hot, CM 0.5 V | extracted core | met |
+| noise: input-referred at 20 kHz, .noise, choppers static (an estimate) | ≤ 200 nV/√Hz | 140 nV/√Hz | fast_hot, CM 1.1 V | extracted core | met |
+| startup: output average within 1% after a 10 µs ramp | ≤ 500 µs | 240 µs | slow_cold, CM 0.5 V | extracted core | met |
+| power: supply power at typical | ≤ 45 µW | 39.1 µW | tt | extracted core | met |
+| junction: bulk-source forward bias at 105 C, CM 0.5 to 1.1 V | ≤ 300 mV | 173 mV | slow_cold process | extracted core | met |
+| bias_startup: bias within 5% after 10 µs and 1 ms ramps | ≤ 500 µs | 4 µs | slow_cold | schematic (bias cell) | met |
+| model_gain: model against transistors, closed-loop gain | ≤ 0.5 % | not built | | | pending |
+| gain_1k (project): gain at 1 kHz through the filter | 19.6 to 20.4 | 19.84 to 20.01 | slow_cold, CM 1.1 V | extracted core | met |
+| pm_inner (project): FVF shunt and mirror loops, estimate from the driving-point impedance | ≥ 55° | 69.0° | slow_cold, CM 0.5 V | extracted core | met |
+| noise_in_band (project): in-band estimate, see below | ≤ 200 nV/√Hz | 175 nV/√Hz | fast_hot, CM 1.1 V | extracted core | met |
+| gain_full_scale (project): chopped gain at ±25 mV under mismatch, every sample | 19.6 to 20.4 | 19.77 | slow_cold | extracted core | met |
+| alpha (project): gm7/gm4 of the PPF pair, every sample | 0 to 1 | 0.71 to 0.83 | slow_cold, 1.62 V | schematic | met |
+| ppf_loop (project): (gm7/gm4)(1 + gm4 r6), every sample | 0 to 1 | 0.77 to 0.89 | slow_cold, 1.62 V | schematic | met |
+| headroom_m1 (project): M1a/M1b above vdsat, every sample, vdd 1.62 and 1.98 V | ≥ 50 mV | 64 mV | slow_cold, CM 1.1 V, 1.62 V | schematic | met |
+| headroom_mrs (project): MRS above vdsat, every sample, vdd 1.62 and 1.98 V | ≥ 50 mV | 119 mV | slow_cold, CM 1.1 V, 1.62 V | schematic | met |
+| open_loop_gain (project, `signoff/ota.toml`): the OTA alone | ≥ 50 dB | 59.5 dB | tt | extracted OTA | met |
+| ron (project, `signoff/chopper_in.toml`): input chopper at 0.9 V | ≤ 20 kΩ | 12.6 kΩ | slow_cold | extracted chopper | met |
+| offset stretch, CM 0.5 and 1.1 V, 3σ | ±30 µV | −17.0 µV | fast_hot | extracted core | met (stretch) |
+| cmrr stretch | ≥ 90 dB | 90.6 dB | fast_hot | extracted core | met (stretch) |
 
-The noise row is an estimate: ngspice has no periodic noise analysis, so the output noise at ampp/ampn is taken from `.noise` with the choppers held in ph1 and referred to the input at 20 kHz. The inner-loop margin is estimated from the steepest fall of the phase of the node impedance at the OTA's P, Q, fa and fb nodes, read as a second-order loop.
+Both drawn cells are clean in the kit's KLayout deck and in Magic's full rules, and match their schematics in netgen (`signoff/ota.toml` and `signoff/chopper_in.toml` end in SIGNOFF PASS). The OTA is 43,121 µm² with 2.6 pF of extracted wiring, and the input chopper 255 µm² with 50 fF. `signoff/twiba.toml` ends in SIGNOFF OPEN, because `model_gain` has no bench yet.
 
-The open items, each with its reason, are in `signoff/pending`, which CI prints: the real-number model and its `model_gain` row, the drawn OTA and input chopper, the second circuit fault and the layout fault, `make crossings`, and a bench with a sampling ADC load.
+Both noise rows are estimates, because ngspice has no periodic noise analysis. The `noise` row is the specification's: `.noise` at ampp/ampn at 20 kHz with the choppers held in ph1, referred to the input. At 20 kHz the 34 pF across each Rin shunts the network's resistors, so that row shows the OTA's chopped noise but understates the resistors' share in the signal band. The `noise_in_band` row is our in-band estimate from one `.noise` run at outp/outn: the feedback network's devices at 1 kHz, every other device at 20 kHz, each referred to the input by the gain at its own frequency. Two terms that `.noise` cannot give are added in RSS: the shot noise of the bulk-driven junctions through Rin, from the current of the 0 V sources in front of the OTA inputs, and the input chopper's switched OTA input capacitance, measured in the same deck. At fast_hot and CM 1.1 V the parts are 125 nV/√Hz from the network, 118 from the OTA, 6 of shot noise and 28 from the chopper (C_in 2.0 pF). The inner-loop margin is estimated from the steepest fall of the phase of the node impedance at the OTA's P, Q, fa and fb nodes, read as a second-order loop.
+
+The corners were also crossed outside CI: `make crossings` ran each block's shortest bench at ss, −40 C, 1.62 and 1.98 V; ff, 105 C, 1.62 V; ff with res and cap high; and ss with res and cap low. Every one of its 58 rows was met on the schematic (record in `doc/crossings.rst`, with its date).
+
+The open items, each with its reason, are in `signoff/pending`, which CI prints: the real-number model and its `model_gain` row, the second circuit fault, and a bench with a sampling ADC load.
+
+## Layout
+
+| OTA (`layout/ota.tcl`) | Input chopper (`layout/chopper_in.tcl`) |
+|---|---|
+| ![OTA layout](layout/ota.png) | ![Input chopper layout](layout/chopper_in.png) |
+
+The OTA's bulk-driven quad sits in one common-centroid row at the top, `D | M3a M2b M3b M2a | M2a M3b M2b M3a | D`, with the replicas M2RP and M2RN beside it. Every half has its own n-well, tapped to its input, and every well has the same size. M1, M4, M7, M5 and M13 are drawn as halves in ABBA pairs with dummies, and the I_B sinks as `MAa MAb MA2b MA2a`, which puts both sides' series pairs on one centroid. Every split device keeps units as wide as its model bin needs, so the extracted OTA simulates like its schematic (open-loop gain within 0.3 dB). The wells sit at three potentials, vdd, inp and inn. The input chopper's four gates are mirrored about the cell's axis, with the phase lines crossing every switch the same way and shielded from the outputs. The PNGs are made by `make layout-png` (`scripts/layout_png.py`, a KLayout script, because Magic draws almost nothing in its batch mode).
 
 ## Ports
 
 | Port | Direction | Range | Use |
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | always-on rail |
-| inp, inn | input | CM 0.5 to 1.1 V, ±25 mV differential | shunt sense lines, 500 kΩ ‖ 34 pF to the virtual ground each |
-| outp, outn | output | CM 0.9 V; ±0.5 V differential of signal plus up to 0.24 V peak-to-peak of chop ripple, so about ±0.62 V | ADC input |
+| inp, inn | input | CM 0.5 to 1.1 V, ±25 mV differential | shunt sense lines, 400 kΩ ‖ 34 pF to the virtual ground each |
+| outp, outn | output | CM 0.9 V; ±0.5 V differential of signal plus up to 0.21 V peak-to-peak of chop ripple, so about ±0.61 V | ADC input |
 | vocm | input | 0.9 V | output CM reference from the ADC, a gate input |
 | ph1, ph2 | input | 0/vdd, 20 kHz, non-overlapping | chop clock; straight in ph1, crossed in ph2 |
 
@@ -60,7 +77,7 @@ The ripple figure is the largest peak-to-peak of outp − outn with no input ove
 
 ## Supply current
 
-The power row gives the whole amplifier's supply power at tt: 33.1 µW, or 18.4 µA from 1.8 V, a transient average over whole chop periods in the function bench (schematic, `signoff run signoff/twiba.toml`). No committed bench splits it by block, so the plan's per-block power budget is not checked block by block.
+The power row gives the whole amplifier's supply power at tt: 39.1 µW, or 21.7 µA from 1.8 V, a transient average over whole chop periods in the function bench (extracted core, the fresh-clone CI run). No committed bench splits it by block, so the plan's per-block power budget is not checked block by block. The OTA's core alone carries about 10 µA at tt (M2 and M3 at 2.5 µA each a side, operating point on the schematic), where the first cut had 6.6 µA, to bring the in-band noise down.
 
 ## Running it
 
@@ -68,39 +85,43 @@ Two commands do everything on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaf cells from xschem and runs `signoff run` on each configuration in `signoff/` |
+| `make` | netlists the leaf cells from xschem, draws the OTA and the input chopper in Magic (`make layout`), and runs `signoff run` on each configuration in `signoff/` |
 | `make test` | the project's own tests (`tests/run.tcl`), then the same sign-off; this is what `.ci/run` calls |
 
-`make sim BENCH=function CORNER=tt` runs one bench at one corner while designing (`SIM_FLAGS="--samples 0"` drops the mismatch samples).
+`make sim BENCH=function CORNER=tt` runs one bench at one corner while designing (`SIM_FLAGS="--samples 0"` drops the mismatch samples). `make crossings` runs the crossings record outside CI and rewrites `doc/crossings.rst`, and `make layout-png` redraws the layout pictures.
 
-The project needs `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. It also needs xschem, ngspice, tclsh and the SKY130 kit (`sky130A`) under `$PDK_ROOT`. `.ci/run` installs tcl, make and rsync from Debian where missing, and Debian's xschem and ngspice only where the machine's own builds are missing.
+The project needs `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. It also needs xschem, ngspice, Magic, netgen, KLayout, tclsh and the SKY130 kit (`sky130A`) under `$PDK_ROOT`. `.ci/run` installs tcl, make and rsync from Debian where missing, and Debian's xschem, ngspice, magic, netgen-lvs and klayout only where the machine's own builds are missing.
 
-CPU time of one run of each bench at tt, one ngspice thread: user time of `ngspice -b` on the run decks that `make test` wrote in a fresh clone, run one at a time on this machine (8 cores) on 2026-12-24:
+CPU time of one run of each bench at tt, one ngspice thread: user time of `ngspice -b` on the run decks of the fresh-clone CI run of commit bd0b773, run one at a time on this machine (8 cores) on 2026-12-24. The OTA and the input chopper are extracted in these decks.
 
 | Bench | CPU time |
 |---|---|
-| function (one CM) | 41 s |
-| offset (one mismatch sample) | 18 s |
-| startup (one CM) | 10 s |
-| stability (one CM) | 9 s |
-| noise, junction, bias_startup | 2 to 3 s each |
-| alpha (one mismatch sample) | 2 s |
+| function (one CM) | 28 s |
+| offset (one mismatch sample) | 13 s |
+| startup (one CM) | 7 s |
+| stability (one CM) | 5 s |
+| noise, junction | 2 s each |
+| operating_point, bias_startup, ota_gain (one run) | 1 s each |
 
-`signoff run signoff/twiba.toml` makes 90 runs and `signoff/ota_alpha.toml` 60. In the last fresh-clone run of `.ci/run` on 8 cores, the ota_alpha rows took 17 s, the twiba rows 283 s and the planted fault 66 s, and the whole of `.ci/run` 369 s.
+`signoff run signoff/twiba.toml` makes 90 runs and `signoff/operating_point.toml` 240. The whole of `.ci/run` took 4 min 29 s on 8 cores in that fresh clone, with the planted faults.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells, one schematic and symbol each |
-| `spice/twiba.spice` | the hand-written top level, which only wires the leaf cells |
-| `wireload/` | estimated wire loads of each cell, merged only into the simulated netlist |
+| `spice/twiba.spice` | the hand-written top level, which only wires the leaf cells and the ammeters in front of the OTA inputs |
+| `layout/` | the Magic Tcl scripts of the drawn OTA and input chopper, and their PNGs |
+| `wireload/` | estimated wire loads of each cell, merged only into the simulated schematic netlist; the drawn cells use theirs only in the schematic configurations (operating point, crossings) |
 | `benches/` | ngspice decks, one for each row's bench, and the bench-side fixture |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossings record, kept out of CI |
 | `scripts/netlist.tcl` | netlists a cell and merges its wire loads |
 | `scripts/measure.tcl` | figures from the records that the benches print |
 | `scripts/regular_cells.tcl` | generates the regular cells (choppers, fbnet, ripple_filter) |
-| `tests/` | tests of the measurement and netlist scripts, and the planted fault |
-| `doc/` | porting note, design review, design failures |
+| `scripts/crossings.tcl` | runs the crossings and writes their record |
+| `scripts/layout_png.py` | draws the layout PNGs with KLayout |
+| `tests/` | tests of the measurement, netlist and crossings scripts, and the planted faults |
+| `doc/` | porting note, design review, design failures, crossings record |
 
-The ota, cmfb and bias schematics were first typed out from device lists by short scripts that are not kept, and are maintained as schematics. The regular cells are generated by `scripts/regular_cells.tcl`, and say so.
+The ota, cmfb and bias schematics were first typed out from device lists by short scripts that are not kept, and are maintained as schematics. The regular cells are generated by `scripts/regular_cells.tcl`, and say so. `doc/crossings.rst` is generated by `scripts/crossings.tcl`, and says so.
