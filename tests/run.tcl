@@ -332,7 +332,7 @@ proc raw_dropped {raw pattern} {
 
 set base [file join $cases noise_split]
 set log [read_case [file join $base run.log]]
-set raw [read_case [file join $base noise_contributions.raw]]
+set raw [read_case [file join $base known_plot.txt]]
 set known {resistors_nv 150 ota_nv 100 shot_nv 33.4892 chopper_nv 26.8641 noise_in_band_nv 185.319}
 set reversed_log [string map {
     "noise_bulk: -7e-09 5e-09" "noise_bulk: 5e-09 -7e-09"
