@@ -61,7 +61,7 @@ The open items, each with its reason, are in `signoff/pending`, which CI prints:
 |---|---|
 | ![OTA layout](layout/ota.png) | ![Input chopper layout](layout/chopper_in.png) |
 
-The OTA's bulk-driven quad sits in one common-centroid row at the top, `D | M3a M2b M3b M2a | M2a M3b M2b M3a | D`, with the replicas M2RP and M2RN beside it. Every half has its own n-well, tapped to its input, and every well has the same size. M1, M4, M7, M5 and M13 are drawn as halves in ABBA pairs with dummies, and the I_B sinks as `MAa MAb MA2b MA2a`, which puts both sides' series pairs on one centroid. Every split device keeps units as wide as its model bin needs, so the extracted OTA simulates like its schematic (open-loop gain within 0.3 dB). The wells sit at three potentials, vdd, inp and inn. The input chopper's four gates are mirrored about the cell's axis, with the phase lines crossing every switch the same way and shielded from the outputs. The PNGs are made by `make layout-png` (`scripts/layout_png.py`, a KLayout script, because Magic draws almost nothing in its batch mode).
+The OTA's bulk-driven quad sits in one common-centroid row at the top, `D | M3a M2b M3b M2a | M2a M3b M2b M3a | D`, with the replicas M2RP and M2RN beside it. Every half has its own n-well, tapped to its input, and every well has the same size. M1, M4, M7, M5 and M13 are drawn as halves in ABBA pairs with dummies, and the I_B sinks as `MAa MAb MA2b MA2a`, which puts both sides' series pairs on one centroid. Every split device keeps units as wide as its model bin needs, so the extracted OTA simulates like its schematic: the `ota_gain` bench read 60.50 and 60.35 dB at tt on the schematic and the extraction (`signoff sim signoff/ota.toml ota_gain`, with and without `--schematic`, while the OTA was drawn, before the bench's network was set to 400 kΩ). The wells sit at three potentials, vdd, inp and inn. The input chopper's four gates are mirrored about the cell's axis, with the phase lines crossing every switch the same way and shielded from the outputs. The PNGs are made by `make layout-png` (`scripts/layout_png.py`, a KLayout script, because Magic draws almost nothing in its batch mode).
 
 ## Ports
 
@@ -73,11 +73,11 @@ The OTA's bulk-driven quad sits in one common-centroid row at the top, `D | M3a 
 | vocm | input | 0.9 V | output CM reference from the ADC, a gate input |
 | ph1, ph2 | input | 0/vdd, 20 kHz, non-overlapping | chop clock; straight in ph1, crossed in ph2 |
 
-The ripple figure is the largest peak-to-peak of outp − outn with no input over the 20 mismatch samples at the three corners (offset bench, `output_ripple_mv`). Each output has 2.5 MΩ of ripple-filter resistance in series and about 2 pF across the pair, and is built to drive the ADC's 2 pF a side as a continuous load. The ADC must average whole chop periods, and its input must be continuous-time or buffered: a sampling input that resets 2 pF at 40 kS/s would load each line like 12.5 MΩ and read about 17% low. No bench covers a switched load yet.
+The ripple figure is the largest peak-to-peak of outp − outn with no input over the 20 mismatch samples at the three corners (offset bench, `output_ripple_mv`, in the fresh-clone CI run of bd0b773, extracted core). Each output has 2.5 MΩ of ripple-filter resistance in series and about 2 pF across the pair, and is built to drive the ADC's 2 pF a side as a continuous load. The ADC must average whole chop periods, and its input must be continuous-time or buffered: a sampling input that resets 2 pF at 40 kS/s would load each line like 12.5 MΩ and read about 17% low. No bench covers a switched load yet.
 
 ## Supply current
 
-The power row gives the whole amplifier's supply power at tt: 39.1 µW, or 21.7 µA from 1.8 V, a transient average over whole chop periods in the function bench (extracted core, the fresh-clone CI run). No committed bench splits it by block, so the plan's per-block power budget is not checked block by block. The OTA's core alone carries about 10 µA at tt (M2 and M3 at 2.5 µA each a side, operating point on the schematic), where the first cut had 6.6 µA, to bring the in-band noise down.
+The power row gives the whole amplifier's supply power at tt: 39.1 µW, or 21.7 µA from 1.8 V, a transient average over whole chop periods in the function bench (extracted core, the fresh-clone CI run). No committed bench splits it by block, so the plan's per-block power budget is not checked block by block. The OTA's core alone carries about 10 µA at tt (M2 and M3 at 2.5 µA each a side), where the first cut had 6.6 µA, to bring the in-band noise down. These two figures were read from device currents in a scratch `signoff sim` deck on the schematic at tt while the OTA was resized; no committed bench prints them.
 
 ## Running it
 
