@@ -13,7 +13,7 @@ LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(LAYOUT_SCRIPTS))
 PICTURES := $(patsubst layout/%.tcl,layout/%.png,$(LAYOUT_SCRIPTS))
 
-.PHONY: all netlists layout layout-png signoff test unit sim crossings tools clean
+.PHONY: all netlists layout layout-png signoff test unit sim crossings model-records datasheet-plots tools clean
 
 all: signoff
 
@@ -28,6 +28,9 @@ tools:
 	@command -v magic >/dev/null || { echo "error: magic is not installed"; exit 1; }
 	@command -v netgen >/dev/null || { echo "error: netgen is not installed"; exit 1; }
 	@command -v klayout >/dev/null || { echo "error: klayout is not installed"; exit 1; }
+	@command -v iverilog >/dev/null || { echo "error: iverilog is not installed"; exit 1; }
+	@command -v vvp >/dev/null || { echo "error: vvp is not installed"; exit 1; }
+	@command -v verilator >/dev/null || { echo "error: verilator is not installed"; exit 1; }
 
 # NETLISTS
 netlists: tools $(NETLISTS)
@@ -82,6 +85,36 @@ sim: netlists
 # Outside CI. The record is written even when a row fails, and the target fails after it.
 crossings: netlists
 	tclsh scripts/crossings.tcl
+
+# MODEL RECORDS
+# Outside CI: 100 ms chopped records from the model at each corner, under
+# mismatch. The record in doc/ is written even when a run fails.
+model-records: netlists layout
+	@command -v verilator >/dev/null || { echo "error: verilator is not installed"; exit 1; }
+	tclsh scripts/model_records.tcl -j $(or $(CORES),4)
+
+# CHARACTERIZATION
+# Outside CI. Each target writes its record even when a run fails, and fails after it.
+# The two share no files, so make -j2 runs both, on twice LOAD_CORES cores.
+LOAD_CORES ?= 3
+STAMP = date -u '+%Y-%m-%d %H:%M UTC'
+
+.PHONY: adc-load cm-tone
+adc-load: LOAD_SIM = signoff sim characterization/loads.toml adc_sampling -j $(LOAD_CORES) --out build/characterization/adc_load
+cm-tone: LOAD_SIM = signoff sim characterization/loads.toml cm_tone --samples 20 -j $(LOAD_CORES) --out build/characterization/cm_tone
+adc-load cm-tone: netlists layout
+	@mkdir -p build/characterization
+	@{ echo "command: $(LOAD_SIM)"; echo "started: $$($(STAMP))"; $(LOAD_SIM) 2>&1; echo "signoff exit: $$?"; \
+	  echo "finished: $$($(STAMP))"; echo "times:"; times; } | tee build/characterization/$(subst -,_,$@).log
+	tclsh scripts/characterize.tcl $(subst -,_,$@)
+
+# DATASHEET PLOTS
+# Outside CI. The plots come from the records that make signoff leaves in
+# build/signoff/twiba, so run that first.
+datasheet-plots:
+	@command -v gnuplot >/dev/null || { echo "error: gnuplot is not installed (Debian package gnuplot-nox), so the datasheet plots cannot be drawn"; exit 1; }
+	@test -d build/signoff/twiba/spec || { echo "error: no sign-off run in build/signoff/twiba; run make signoff first"; exit 1; }
+	tclsh scripts/datasheet_plots.tcl build/signoff/twiba
 
 clean:
 	rm -rf build

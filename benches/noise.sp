@@ -64,5 +64,14 @@ noise v(outp,outn) vdifferential lin 2 1k 20k 1
 setplot noise2
 set filetype=ascii
 write noise_contributions.raw
+
+* SPECTRUM
+* The 20 kHz reading's analysis swept from 10 Hz to 1 MHz, written beside the
+* log for the datasheet and never printed. Its densities are noise4.
+noise v(xdut.ampp,xdut.ampn) vdifferential dec 10 10 1meg
+setplot noise4
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spectrum inoise_spectrum onoise_spectrum
 .endc
 .end

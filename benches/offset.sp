@@ -25,6 +25,7 @@ xadc outp outn vocm 0 adc_side
 .control
 set num_threads=1
 save v(cm) v(inp) v(inn) v(outp) v(outn)
+save v(xdut.ampp) v(xdut.ampn)
 tran 0.5u 2.4m 0 1u
 let input = v(inp) - v(inn)
 let output = v(outp) - v(outn)
@@ -47,5 +48,39 @@ meas tran ripple_low pp output from=300u to=400u
 meas tran ripple_high pp output from=1.5m to=1.6m
 let output_ripple_mv = 1e3*max(ripple_low, ripple_high)
 print output_ripple_mv
+
+* RIPPLE TRACES
+* The last four chop periods at no input and at +25 mV at each CM, 400 points
+* of a copy on a 0.5 us grid, one file a window (ripple_window_1 to 4),
+* written for the datasheet and never printed.
+linearize v(cm) v(inp) v(inn) v(xdut.ampp) v(xdut.ampn) v(outp) v(outn)
+compose window_starts values 200u 600u 1.4m 1.8m
+let window = 0
+while window < 4
+  let first = floor(window_starts[window]/0.5u + 0.5)
+  let last = first + 399
+  let trace_time = time[first,last]
+  let trace_cm = v(cm)[first,last]
+  let trace_input = v(inp)[first,last] - v(inn)[first,last]
+  let trace_ampp = v(xdut.ampp)[first,last]
+  let trace_ampn = v(xdut.ampn)[first,last]
+  let trace_outp = v(outp)[first,last]
+  let trace_outn = v(outn)[first,last]
+  let window = window + 1
+  setplot new
+  let number = tran2.window
+  let time = tran2.trace_time
+  let cm = tran2.trace_cm
+  let input = tran2.trace_input
+  let ampp = tran2.trace_ampp
+  let ampn = tran2.trace_ampn
+  let outp = tran2.trace_outp
+  let outn = tran2.trace_outn
+  setscale time
+  set wr_singlescale
+  set wr_vecnames
+  wrdata ripple_window_$&number cm input ampp ampn outp outn
+  setplot tran2
+end
 .endc
 .end

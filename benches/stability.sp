@@ -10,6 +10,11 @@ vcm cm 0 {vcm}
 rsource_p cm inp 100
 rsource_n cm inn 100
 
+* GAIN TEST CURRENT
+* Drives the lines differentially in the last analysis only, and carries nothing before it.
+igain_p 0 inp dc 0 ac 0
+igain_n inn 0 dc 0 ac 0
+
 * AMPLIFIER WITH LOOP PROBES
 * The cells are wired as in spice/twiba.spice, with Tian probes where the
 * output chopper meets ampp/ampn (differential loop) and at cmc (CM loop).
@@ -125,5 +130,18 @@ while point < length(frequency)
   echo "impedance: node_fb $&at_frequency $&at_magnitude $&at_phase"
   let point = point + 1
 end
+
+* CLOSED-LOOP GAIN
+* Input and output of the closed loop at outp/outn, written beside the log for
+* the datasheet. Nothing here is printed, so no row can read it.
+alter @iinner_fb[acmag] = 0
+alter @igain_p[acmag] = 1
+alter @igain_n[acmag] = 1
+ac dec 20 10 1meg
+let gain_input = v(inp) - v(inn)
+let gain_output = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata gain_ac gain_input gain_output
 .endc
 .end

@@ -22,6 +22,7 @@ xadc outp outn vocm 0 adc_side
 .control
 set num_threads=1
 save v(outp) v(outn)
+save v(vdd)
 tran 0.5u 1.05m 0 1u uic
 let output = v(outp) - v(outn)
 
@@ -36,5 +37,33 @@ while window < 20
   echo "window: $&start $&stop $&average"
   let window = window + 1
 end
+
+* START-UP TRACE
+* Supply and outputs every 2.5 us, from a copy on a 0.5 us grid, written beside
+* the log for the datasheet and never printed.
+linearize v(vdd) v(outp) v(outn)
+let points = 421
+let trace_time = vector(points)
+let trace_vdd = vector(points)
+let trace_outp = vector(points)
+let trace_outn = vector(points)
+let point = 0
+while point < points
+  let index = 5*point
+  let trace_time[point] = time[index]
+  let trace_vdd[point] = v(vdd)[index]
+  let trace_outp[point] = v(outp)[index]
+  let trace_outn[point] = v(outn)[index]
+  let point = point + 1
+end
+setplot new
+let time = tran2.trace_time
+let vdd = tran2.trace_vdd
+let outp = tran2.trace_outp
+let outn = tran2.trace_outn
+setscale time
+set wr_singlescale
+set wr_vecnames
+wrdata startup_trace vdd outp outn
 .endc
 .end

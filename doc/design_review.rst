@@ -79,8 +79,9 @@ First review
        to ground while chopping.
      - major
      - Cc, Cf and the CMFB sense sit on the ampp/ampn side; the chopper
-       adds 12 fF or less on the OTA side.
-     - ``function`` and ``gain`` rows, chopping
+       adds 12 fF or less on the OTA side. The model carries the chopped
+       conductance 2 f_chop C_o, with C_o from its block run (0.15 pF).
+     - ``function`` and ``gain`` rows, chopping; ``model_gain`` row
    * - R10
      - The noise budget had no flicker term.
      - major
@@ -162,9 +163,12 @@ written.
      - A sampling ADC that resets 2 pF behind the 2.5 MOhm filter reads about
        17% low.
      - major
-     - Not fixed. The port table gives the output resistance and asks for a
-       continuous-time or buffered ADC input. No bench has a switched load.
-     - open, ``adc_sampling_load`` in ``signoff/pending``
+     - Not fixed. The port table and the datasheet give the output
+       resistance and ask for a continuous-time or buffered ADC input. The
+       bench reads 22% low for 2 pF at 40 kS/s, and 0.05 pF a side is the
+       most that keeps 2% at slow_cold and 80 kS/s.
+     - ``make adc-load`` (``doc/adc_load.rst``); open, ``adc_sampling_load``
+       in ``signoff/pending``
 
 Review of the first cut
 -----------------------

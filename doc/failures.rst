@@ -220,3 +220,41 @@ Noise vectors taken as figures
    ``onoise_rsource_p = (...)`` in the run log, which signoff reads as
    figures without a value. The bench now writes the noise plot to a file
    beside the log, and ``measure.tcl noise_split`` reads it there.
+
+Model
+-----
+
+AC list in a control block
+   ngspice 45 refuses ``ac list`` inside ``.control``, so the first block run
+   of the model bench measured nothing. It now sweeps by decade and reads each
+   figure with ``meas ac ... find ... at=``.
+
+Half circuit blind to one-sided slips
+   The model is one half of the differential circuit, and its first block run
+   read only the p side of the network. A Cc left at half its value on the n
+   side then moved neither the model nor its gain against the transistors.
+   Every network and filter parameter is now read on both sides, the model
+   takes the mean, and the bench prints the largest difference
+   (``model_halves``). The ``fbnet_cc_half`` fault reads 39.1 to 40.8%.
+
+Unequal chop phases in the self-check
+   The model's own bench first used the fixture's clock, whose ph1 is 0.22 us
+   longer than ph2. That leaves about 0.4% of the chopped offset square wave in a
+   whole-period average (110 uV at the output for a 1 mV OTA offset), which
+   the check took for an error. The self-check now runs equal phases, and the
+   agreement bench keeps the fixture's clock so both sides see the same
+   residue.
+
+Noise density passed twice
+   Verilator refuses a parameter set twice in one instance, which Icarus
+   accepts with the last value. The generated parameter file now carries the
+   noise density in its own macro.
+
+Common-mode tone at the chop frequency
+   A 20 kHz common-mode tone on the inputs moves the offset by up to
+   1.5 mV per volt of tone at the worst of 20 samples (``make cm-tone``).
+   The in-phase part is random over the samples and falls as 1/k with the
+   harmonic, which points at the OTA's common-mode rejection under device
+   mismatch rather than at a layout asymmetry. No cheap change was found,
+   so the datasheet gives the figure, and the shunt lines need common-mode
+   filtering where such a tone is present.

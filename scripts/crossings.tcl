@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [info script]] rst.tcl]
+
 namespace eval crossings {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable config crossings/crossings.toml
@@ -178,28 +180,6 @@ proc crossings::run {command} {
 
 # RECORD
 
-proc crossings::simple_table {header rows} {
-    set widths {}
-    foreach cell $header {
-        lappend widths [string length $cell]
-    }
-    foreach row $rows {
-        set index 0
-        foreach cell $row {
-            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
-            incr index
-        }
-    }
-    set border [join [lmap width $widths {string repeat = $width}] "  "]
-    set format [join [lmap width $widths {string cat %-$width s}] "  "]
-    set lines [list $border [string trimright [format $format {*}$header]] $border]
-    foreach row $rows {
-        lappend lines [string trimright [format $format {*}$row]]
-    }
-    lappend lines $border
-    return $lines
-}
-
 proc crossings::write_record {started minutes results before after} {
     variable plan
     variable record
@@ -288,7 +268,7 @@ proc crossings::write_record {started minutes results before after} {
     lappend lines "Run"
     lappend lines "---"
     lappend lines ""
-    lappend lines {*}[simple_table {Item Value} [list \
+    lappend lines {*}[::simple_table {Item Value} [list \
         [list Command "make crossings (tclsh scripts/crossings.tcl)"] \
         [list Configuration $config] \
         [list Date [clock format $started -format "%Y-%m-%d %H:%M UTC" -gmt 1]] \
@@ -308,7 +288,7 @@ proc crossings::write_record {started minutes results before after} {
     lappend lines "The inputs were fingerprinted with cksum before the first call and compared"
     lappend lines "after the last:"
     lappend lines ""
-    lappend lines {*}[simple_table {Input CRC Bytes} $input_rows]
+    lappend lines {*}[::simple_table {Input CRC Bytes} $input_rows]
     lappend lines ""
     lappend lines "Crossings"
     lappend lines "---------"
@@ -317,7 +297,7 @@ proc crossings::write_record {started minutes results before after} {
     foreach {crossing transistors temperature supply passives benches} $plan {
         lappend rows [list $crossing $transistors $temperature $supply $passives [join $benches {, }]]
     }
-    lappend lines {*}[simple_table {Crossing Transistors Temperature Supply "Res and cap" Benches} $rows]
+    lappend lines {*}[::simple_table {Crossing Transistors Temperature Supply "Res and cap" Benches} $rows]
     lappend lines ""
     lappend lines "Results"
     lappend lines "-------"
@@ -325,7 +305,7 @@ proc crossings::write_record {started minutes results before after} {
     lappend lines "Figure is the worst value at the crossing, Where is the input CM it was"
     lappend lines "found at, and Range gives both ends where a row runs at two."
     lappend lines ""
-    lappend lines {*}[simple_table {Row Crossing Limit Figure Where Range Status} $table]
+    lappend lines {*}[::simple_table {Row Crossing Limit Figure Where Range Status} $table]
     lappend lines ""
     lappend lines "Failures"
     lappend lines "--------"

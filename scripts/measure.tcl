@@ -64,12 +64,8 @@ proc measure::print {name value} {
 
 # TRANSFER: records "level: VIN VOUT" and "supply: IAVG VAVG"
 
-proc measure::transfer {lines} {
-    variable full_scale_in
-    variable nominal_gain
-
-    set levels [records $lines level: 2]
-    require $levels level: 3
+# Least-squares slope of output against input over "level:" records.
+proc measure::slope {levels} {
     set count [llength $levels]
     set sum_in 0.0
     set sum_out 0.0
@@ -80,22 +76,34 @@ proc measure::transfer {lines} {
     }
     set mean_in [expr {$sum_in / $count}]
     set mean_out [expr {$sum_out / $count}]
-
     set sxx 0.0
     set sxy 0.0
-    set worst 0.0
     foreach record $levels {
         lassign $record vin vout
         set sxx [expr {$sxx + ($vin - $mean_in) ** 2}]
         set sxy [expr {$sxy + ($vin - $mean_in) * ($vout - $mean_out)}]
+    }
+    if {$sxx < 1e-12} {
+        fail "the input levels do not differ"
+    }
+    return [expr {$sxy / $sxx}]
+}
+
+proc measure::transfer {lines} {
+    variable full_scale_in
+    variable nominal_gain
+
+    set levels [records $lines level: 2]
+    require $levels level: 3
+    set worst 0.0
+    foreach record $levels {
+        lassign $record vin vout
         set error [expr {abs($vout - $nominal_gain * $vin)}]
         if {$error > $worst} {
             set worst $error
         }
     }
-    if {$sxx < 1e-12} {
-        fail "the input levels do not differ"
-    }
+    set gain [slope $levels]
 
     set supplies [records $lines supply: 2]
     require $supplies supply: 1
@@ -105,7 +113,7 @@ proc measure::transfer {lines} {
         fail "the supply delivers no power ($current A at $voltage V)"
     }
 
-    print gain [expr {$sxy / $sxx}]
+    print gain $gain
     print transfer_error_pct [expr {100.0 * $worst / ($nominal_gain * $full_scale_in)}]
     print power_uw [expr {$power * 1e6}]
 }

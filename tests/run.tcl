@@ -18,6 +18,21 @@ proc report {name ok detail} {
     }
 }
 
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
 # Runs a script and returns {exit-status output}.
 proc run_script {arguments} {
     set status [catch {exec tclsh {*}$arguments 2>@1} output]
@@ -97,12 +112,7 @@ foreach {name kind log expected} $measure_cases {
 # Records are sampled from transfer functions whose margins are known exactly.
 
 proc write_log {name text} {
-    set path [file join [pwd] build tests $name.log]
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
+    return [write_text [file join [pwd] build tests $name.log] $text]
 }
 
 # Two-pole loop A0/((1 + s/p1)(1 + s/p2)) as records, and its exact margin.
@@ -247,13 +257,6 @@ check_figures bias_garbled_trace [list $measure bias --log [bias_case bias_garbl
 # of 20 is 150 nV, the rest 1 uV at 20 kHz over a gain of 10 is 100 nV, 7 nA
 # through 500 kOhm and 1.2 pF at 27 C add 33.49 and 26.86 nV.
 
-proc read_case {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc noise_case {name log raw} {
     set directory [file join [pwd] build tests $name]
     file delete -force $directory
@@ -331,8 +334,8 @@ proc raw_dropped {raw pattern} {
 }
 
 set base [file join $cases noise_split]
-set log [read_case [file join $base run.log]]
-set raw [read_case [file join $base known_plot.txt]]
+set log [read_text [file join $base run.log]]
+set raw [read_text [file join $base known_plot.txt]]
 set known {resistors_nv 150 ota_nv 100 shot_nv 33.4892 chopper_nv 26.8641 noise_in_band_nv 185.319}
 set reversed_log [string map {
     "noise_bulk: -7e-09 5e-09" "noise_bulk: 5e-09 -7e-09"
@@ -467,6 +470,11 @@ crossings_case crossings_short [edited_log crossings_short "" "" "row alpha,*"] 
 crossings_case crossings_twice [edited_log crossings_twice "row ppf_loop" "row alpha"] $operating_rows 1 \
     {{row alpha: twice} {row ppf_loop: no line}}
 crossings_case crossings_no_file [file join $cases crossings_absent.log] $operating_rows 1 {}
+
+# MORE CASES
+source [file join $root tests model.tcl]
+source [file join $root tests characterization.tcl]
+source [file join $root tests plots.tcl]
 
 puts ""
 foreach miss $known_misses {

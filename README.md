@@ -16,7 +16,7 @@ Both choppers sit inside the resistive feedback network, so the resistors see DC
 
 ## Results
 
-Every row of the specification and of the project, worst case over the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, −40 C, res and cap high) and fast_hot (ff, 1.98 V, 105 C, res and cap low), at input CM 0.5 and 1.1 V where the row says so, and over 20 fixed-seed mismatch samples where it has samples. The figures come from the fresh-clone run of `.ci/run` (`make test`) on commit bd0b773. In the `twiba` rows the OTA and the input chopper are their extracted layouts (Magic, capacitance only), and the other cells are schematic netlists with junction areas and estimated wire loads. The `operating_point` rows read device operating points, so that configuration keeps every cell a schematic. No figure is from the model yet.
+Every row of the specification and of the project, worst case over the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, −40 C, res and cap high) and fast_hot (ff, 1.98 V, 105 C, res and cap low), at input CM 0.5 and 1.1 V where the row says so, and over 20 fixed-seed mismatch samples where it has samples. The figures come from `signoff run signoff/twiba.toml` on 2026-12-24 on the sources of this commit, and from the fresh-clone run of `.ci/run` (`make test`) on commit bd0b773 for the other configurations, whose cells have not changed since. In the `twiba` rows the OTA and the input chopper are their extracted layouts (Magic, capacitance only), and the other cells are schematic netlists with junction areas and estimated wire loads. The `operating_point` rows read device operating points, so that configuration keeps every cell a schematic. The model row compares the real-number model with the transistors at the same corner.
 
 | Row | Limit | Figure | Where | Netlists | Status |
 |---|---|---|---|---|---|
@@ -33,11 +33,12 @@ Every row of the specification and of the project, worst case over the corners t
 | power: supply power at typical | ≤ 45 µW | 39.1 µW | tt | extracted core | met |
 | junction: bulk-source forward bias at 105 C, CM 0.5 to 1.1 V | ≤ 300 mV | 173 mV | slow_cold process | extracted core | met |
 | bias_startup: bias within 5% after 10 µs and 1 ms ramps | ≤ 500 µs | 4 µs | slow_cold | schematic (bias cell) | met |
-| model_gain: model against transistors, closed-loop gain | ≤ 0.5 % | not built | | | pending |
+| model_gain: model against transistors, closed-loop gain | ≤ 0.5 % | 0.11 % | slow_cold | model and extracted core | met |
 | gain_1k (project): gain at 1 kHz through the filter | 19.6 to 20.4 | 19.84 to 20.01 | slow_cold, CM 1.1 V | extracted core | met |
 | pm_inner (project): FVF shunt and mirror loops, estimate from the driving-point impedance | ≥ 55° | 69.0° | slow_cold, CM 0.5 V | extracted core | met |
 | noise_in_band (project): in-band estimate, see below | ≤ 200 nV/√Hz | 175 nV/√Hz | fast_hot, CM 1.1 V | extracted core | met |
 | gain_full_scale (project): chopped gain at ±25 mV under mismatch, every sample | 19.6 to 20.4 | 19.77 | slow_cold | extracted core | met |
+| model_halves (project): the two halves of the network and filter in the model's block runs | ≤ 0.1 % | 0 % | every corner | schematic network | met |
 | alpha (project): gm7/gm4 of the PPF pair, every sample | 0 to 1 | 0.71 to 0.83 | slow_cold, 1.62 V | schematic | met |
 | ppf_loop (project): (gm7/gm4)(1 + gm4 r6), every sample | 0 to 1 | 0.77 to 0.89 | slow_cold, 1.62 V | schematic | met |
 | headroom_m1 (project): M1a/M1b above vdsat, every sample, vdd 1.62 and 1.98 V | ≥ 50 mV | 64 mV | slow_cold, CM 1.1 V, 1.62 V | schematic | met |
@@ -47,13 +48,15 @@ Every row of the specification and of the project, worst case over the corners t
 | offset stretch, CM 0.5 and 1.1 V, 3σ | ±30 µV | −17.0 µV | fast_hot | extracted core | met (stretch) |
 | cmrr stretch | ≥ 90 dB | 90.6 dB | fast_hot | extracted core | met (stretch) |
 
-Both drawn cells are clean in the kit's KLayout deck and in Magic's full rules, and match their schematics in netgen (`signoff/ota.toml` and `signoff/chopper_in.toml` end in SIGNOFF PASS). The OTA is 43,121 µm² with 2.6 pF of extracted wiring, and the input chopper 255 µm² with 50 fF. `signoff/twiba.toml` ends in SIGNOFF OPEN, because `model_gain` has no bench yet.
+Both drawn cells are clean in the kit's KLayout deck and in Magic's full rules, and match their schematics in netgen (`signoff/ota.toml` and `signoff/chopper_in.toml` end in SIGNOFF PASS). The OTA is 43,121 µm² with 2.6 pF of extracted wiring, and the input chopper 255 µm² with 50 fF. `signoff/twiba.toml` ends in SIGNOFF PASS.
 
 Both noise rows are estimates, because ngspice has no periodic noise analysis. The `noise` row is the specification's: `.noise` at ampp/ampn at 20 kHz with the choppers held in ph1, referred to the input. At 20 kHz the 34 pF across each Rin shunts the network's resistors, so that row shows the OTA's chopped noise but understates the resistors' share in the signal band. The `noise_in_band` row is our in-band estimate from one `.noise` run at outp/outn: the feedback network's devices at 1 kHz, every other device at 20 kHz, each referred to the input by the gain at its own frequency. Two terms that `.noise` cannot give are added in RSS: the shot noise of the bulk-driven junctions through Rin, from the current of the 0 V sources in front of the OTA inputs, and the input chopper's switched OTA input capacitance, measured in the same deck. At fast_hot and CM 1.1 V the parts are 125 nV/√Hz from the network, 118 from the OTA, 6 of shot noise and 28 from the chopper (C_in 2.0 pF). The inner-loop margin is estimated from the steepest fall of the phase of the node impedance at the OTA's P, Q, fa and fb nodes, read as a second-order loop.
 
 The corners were also crossed outside CI: `make crossings` ran each block's shortest bench at ss, −40 C, 1.62 and 1.98 V; ff, 105 C, 1.62 V; ff with res and cap high; and ss with res and cap low. Every one of its 58 rows was met on the schematic (record in `doc/crossings.rst`, with its date).
 
-The open items, each with its reason, are in `signoff/pending`, which CI prints: the real-number model and its `model_gain` row, the second circuit fault, and a bench with a sampling ADC load.
+The one open item, with its reason, is in `signoff/pending`, which CI prints: a sampling ADC input. Its bench exists (`make adc-load`), and only 0.05 to 0.17 pF of sampling capacitance a side keeps the gain within 2%, so a sampling ADC needs a buffer.
+
+The datasheet, `doc/datasheet.rst`, gives the electrical characteristics with their curves, the ADC interface, the common-mode tone figures and the model.
 
 ## Layout
 
@@ -73,7 +76,7 @@ The OTA's bulk-driven quad sits in one common-centroid row at the top, `D | M3a 
 | vocm | input | 0.9 V | output CM reference from the ADC, a gate input |
 | ph1, ph2 | input | 0/vdd, 20 kHz, non-overlapping | chop clock; straight in ph1, crossed in ph2 |
 
-The ripple figure is the largest peak-to-peak of outp − outn with no input over the 20 mismatch samples at the three corners (offset bench, `output_ripple_mv`, in the fresh-clone CI run of bd0b773, extracted core). Each output has 2.5 MΩ of ripple-filter resistance in series and about 2 pF across the pair, and is built to drive the ADC's 2 pF a side as a continuous load. The ADC must average whole chop periods, and its input must be continuous-time or buffered: a sampling input that resets 2 pF at 40 kS/s would load each line like 12.5 MΩ and read about 17% low. No bench covers a switched load yet.
+The ripple figure is the largest peak-to-peak of outp − outn with no input over the 20 mismatch samples at the three corners (offset bench, `output_ripple_mv`, in the sign-off run named above, extracted core: 210 mV at fast_hot, CM 1.1 V). Each output has 2.5 MΩ of ripple-filter resistance in series and about 2 pF across the pair, and is built to drive the ADC's 2 pF a side as a continuous load. The ADC must average whole chop periods, and its input must be continuous-time or buffered: a sampling input that resets 2 pF to vocm before each sample at 40 kS/s reads about 22% low (`make adc-load`, record in `doc/adc_load.rst`, extracted core).
 
 ## Supply current
 
@@ -88,9 +91,9 @@ Two commands do everything on a fresh machine:
 | `make` | netlists the leaf cells from xschem, draws the OTA and the input chopper in Magic (`make layout`), and runs `signoff run` on each configuration in `signoff/` |
 | `make test` | the project's own tests (`tests/run.tcl`), then the same sign-off; this is what `.ci/run` calls |
 
-`make sim BENCH=function CORNER=tt` runs one bench at one corner while designing (`SIM_FLAGS="--samples 0"` drops the mismatch samples). `make crossings` runs the crossings record outside CI and rewrites `doc/crossings.rst`, and `make layout-png` redraws the layout pictures.
+`make sim BENCH=function CORNER=tt` runs one bench at one corner while designing (`SIM_FLAGS="--samples 0"` drops the mismatch samples). Outside CI, `make crossings` rewrites the crossings record `doc/crossings.rst`, `make model-records` the model's long records `doc/model_records.rst`, `make adc-load` and `make cm-tone` the interface records `doc/adc_load.rst` and `doc/cm_tone.rst`, `make datasheet-plots` the datasheet's curves from the last `make signoff`, and `make layout-png` the layout pictures.
 
-The project needs `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. It also needs xschem, ngspice, Magic, netgen, KLayout, tclsh and the SKY130 kit (`sky130A`) under `$PDK_ROOT`. `.ci/run` installs tcl, make and rsync from Debian where missing, and Debian's xschem, ngspice, magic, netgen-lvs and klayout only where the machine's own builds are missing.
+The project needs `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. It also needs xschem, ngspice, Magic, netgen, KLayout, Icarus Verilog, Verilator, tclsh and the SKY130 kit (`sky130A`) under `$PDK_ROOT`, and gnuplot for the datasheet's curves. `.ci/run` installs tcl, make, rsync and gnuplot-nox from Debian where missing, and Debian's xschem, ngspice, magic, netgen-lvs, klayout, iverilog and verilator only where the machine's own builds are missing.
 
 CPU time of one run of each bench at tt, one ngspice thread: user time of `ngspice -b` on the run decks of the fresh-clone CI run of commit bd0b773, run one at a time on this machine (8 cores) on 2026-12-24. The OTA and the input chopper are extracted in these decks.
 
@@ -102,8 +105,9 @@ CPU time of one run of each bench at tt, one ngspice thread: user time of `ngspi
 | stability (one CM) | 5 s |
 | noise, junction | 2 s each |
 | operating_point, bias_startup, ota_gain (one run) | 1 s each |
+| model (the command at tt: block runs, noise, model and transistor gain; user time of `signoff sim` on the working tree before this commit) | 28 s |
 
-`signoff run signoff/twiba.toml` makes 90 runs and `signoff/operating_point.toml` 240. The whole of `.ci/run` took 4 min 29 s on 8 cores in that fresh clone, with the planted faults.
+`signoff run signoff/twiba.toml` makes 93 runs and `signoff/operating_point.toml` 240. The whole of `.ci/run` took 4 min 29 s on 8 cores in that fresh clone, with the planted faults.
 
 ## Repository
 
@@ -116,12 +120,20 @@ CPU time of one run of each bench at tt, one ngspice thread: user time of `ngspi
 | `benches/` | ngspice decks, one for each row's bench, and the bench-side fixture |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings record, kept out of CI |
+| `characterization/` | the configuration of the ADC-load and common-mode tone records, kept out of CI |
+| `model/` | the real-number SystemVerilog model, its self-checking bench, its agreement and record benches, and the configuration of the records |
+| `benches/model/` | the model bench's block run and closed-loop decks |
 | `scripts/netlist.tcl` | netlists a cell and merges its wire loads |
 | `scripts/measure.tcl` | figures from the records that the benches print |
 | `scripts/regular_cells.tcl` | generates the regular cells (choppers, fbnet, ripple_filter) |
 | `scripts/crossings.tcl` | runs the crossings and writes their record |
 | `scripts/layout_png.py` | draws the layout PNGs with KLayout |
-| `tests/` | tests of the measurement, netlist and crossings scripts, and the planted faults |
-| `doc/` | porting note, design review, design failures, crossings record |
+| `scripts/model_bench.tcl` | the model bench: block runs, parameters, model and transistors |
+| `scripts/model_records.tcl` | the model's 100 ms records and their figures |
+| `scripts/characterize.tcl` | figures and records of the ADC-load and common-mode tone benches |
+| `scripts/datasheet_plots.tcl` | the datasheet's curves, with gnuplot |
+| `scripts/rst.tcl` | the table writer that the crossings and characterization records share |
+| `tests/` | tests of the measurement, netlist, crossings, model, characterization and plot scripts, the model's self-check in Icarus and Verilator, and the planted faults |
+| `doc/` | datasheet and its curves, porting note, design review, design failures, and the generated records |
 
-The ota, cmfb and bias schematics were first typed out from device lists by short scripts that are not kept, and are maintained as schematics. The regular cells are generated by `scripts/regular_cells.tcl`, and say so. `doc/crossings.rst` is generated by `scripts/crossings.tcl`, and says so.
+The ota, cmfb and bias schematics were first typed out from device lists by short scripts that are not kept, and have since been redrawn by hand in xschem as wired circuits with unchanged netlists. The regular cells are generated by `scripts/regular_cells.tcl`, and say so. `doc/crossings.rst`, `doc/model_records.rst`, `doc/adc_load.rst`, `doc/cm_tone.rst` and the datasheet's PNGs are generated by the scripts named above, and say so.
