@@ -103,8 +103,8 @@ Electrical characteristics
 
 Minimum and maximum are over the corners, both input CM ends and, where a row has
 them, the mismatch samples. Typical is the range at tt. Unless the source says
-otherwise, the figures come from the sign-off run ``signoff run
-signoff/twiba.toml`` of 2026-12-24 on the sources of this commit, with the OTA
+otherwise, the figures come from ``signoff run signoff/twiba.toml`` in the
+fresh-clone CI run of commit 54df9f6 on 2026-12-24, with the OTA
 and the input chopper simulated from their extracted layouts (Magic, capacitance
 only) and every other block from its schematic netlist with junction areas and
 estimated wire loads ("extracted core"). The model block runs are the model

@@ -16,7 +16,7 @@ Both choppers sit inside the resistive feedback network, so the resistors see DC
 
 ## Results
 
-Every row of the specification and of the project, worst case over the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, −40 C, res and cap high) and fast_hot (ff, 1.98 V, 105 C, res and cap low), at input CM 0.5 and 1.1 V where the row says so, and over 20 fixed-seed mismatch samples where it has samples. The figures come from `signoff run signoff/twiba.toml` on 2026-12-24 on the sources of this commit, and from the fresh-clone run of `.ci/run` (`make test`) on commit bd0b773 for the other configurations, whose cells have not changed since. In the `twiba` rows the OTA and the input chopper are their extracted layouts (Magic, capacitance only), and the other cells are schematic netlists with junction areas and estimated wire loads. The `operating_point` rows read device operating points, so that configuration keeps every cell a schematic. The model row compares the real-number model with the transistors at the same corner.
+Every row of the specification and of the project, worst case over the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, −40 C, res and cap high) and fast_hot (ff, 1.98 V, 105 C, res and cap low), at input CM 0.5 and 1.1 V where the row says so, and over 20 fixed-seed mismatch samples where it has samples. The figures come from the fresh-clone run of `.ci/run` (`make test`) on commit 54df9f6, which gave the same `twiba` figures as a `signoff run` on the working tree just before it. In the `twiba` rows the OTA and the input chopper are their extracted layouts (Magic, capacitance only), and the other cells are schematic netlists with junction areas and estimated wire loads. The `operating_point` rows read device operating points, so that configuration keeps every cell a schematic. The model row compares the real-number model with the transistors at the same corner.
 
 | Row | Limit | Figure | Where | Netlists | Status |
 |---|---|---|---|---|---|
@@ -76,7 +76,7 @@ The OTA's bulk-driven quad sits in one common-centroid row at the top, `D | M3a 
 | vocm | input | 0.9 V | output CM reference from the ADC, a gate input |
 | ph1, ph2 | input | 0/vdd, 20 kHz, non-overlapping | chop clock; straight in ph1, crossed in ph2 |
 
-The ripple figure is the largest peak-to-peak of outp − outn with no input over the 20 mismatch samples at the three corners (offset bench, `output_ripple_mv`, in the sign-off run named above, extracted core: 210 mV at fast_hot, CM 1.1 V). Each output has 2.5 MΩ of ripple-filter resistance in series and about 2 pF across the pair, and is built to drive the ADC's 2 pF a side as a continuous load. The ADC must average whole chop periods, and its input must be continuous-time or buffered: a sampling input that resets 2 pF to vocm before each sample at 40 kS/s reads about 22% low (`make adc-load`, record in `doc/adc_load.rst`, extracted core).
+The ripple figure is the largest peak-to-peak of outp − outn with no input over the 20 mismatch samples at the three corners (offset bench, `output_ripple_mv`, in the fresh-clone CI run of 54df9f6, extracted core: 210 mV at fast_hot, CM 1.1 V). Each output has 2.5 MΩ of ripple-filter resistance in series and about 2 pF across the pair, and is built to drive the ADC's 2 pF a side as a continuous load. The ADC must average whole chop periods, and its input must be continuous-time or buffered: a sampling input that resets 2 pF to vocm before each sample at 40 kS/s reads about 22% low (`make adc-load`, record in `doc/adc_load.rst`, extracted core).
 
 ## Supply current
 
@@ -107,7 +107,7 @@ CPU time of one run of each bench at tt, one ngspice thread: user time of `ngspi
 | operating_point, bias_startup, ota_gain (one run) | 1 s each |
 | model (the command at tt: block runs, noise, model and transistor gain; user time of `signoff sim` on the working tree before this commit) | 28 s |
 
-`signoff run signoff/twiba.toml` makes 93 runs and `signoff/operating_point.toml` 240. The whole of `.ci/run` took 4 min 29 s on 8 cores in that fresh clone, with the planted faults.
+`signoff run signoff/twiba.toml` makes 93 runs and `signoff/operating_point.toml` 240. The whole of `.ci/run` took 6 min 52 s on 8 cores in the fresh clone of 54df9f6, with the planted faults and an empty HOME.
 
 ## Repository
 
