@@ -235,7 +235,8 @@ Half circuit blind to one-sided slips
    side then moved neither the model nor its gain against the transistors.
    Every network and filter parameter is now read on both sides, the model
    takes the mean, and the bench prints the largest difference
-   (``model_halves``). The ``fbnet_cc_half`` fault reads 39.1 to 40.8%.
+   (``model_halves``). The ``fbnet_cc_half`` fault reads 39.1 to 40.8% over
+   the three corners (the faults check of the fresh-clone CI run of 54df9f6).
 
 Unequal chop phases in the self-check
    The model's own bench first used the fixture's clock, whose ph1 is 0.22 us

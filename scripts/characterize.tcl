@@ -1,8 +1,10 @@
 #!/usr/bin/env tclsh
 
 source [file join [file dirname [info script]] rst.tcl]
+source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval characterize {
+    namespace path ::measure
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable nominal_gain 20.0
     variable gain_band 0.02
@@ -17,11 +19,6 @@ namespace eval characterize {
     variable tone_frequencies_khz {20 60 100}
     variable tone_phases_deg {0 90}
     variable samples 20
-}
-
-proc characterize::is_number {text} {
-    return [expr {[string is double -strict $text] && ![string match -nocase *nan* $text] \
-        && ![string match -nocase *inf* $text]}]
 }
 
 proc characterize::read_lines {path} {
@@ -46,27 +43,6 @@ proc characterize::check_log {lines} {
     }
 }
 
-proc characterize::records {lines tag width} {
-    set found {}
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] ne $tag} {
-            continue
-        }
-        set values [lrange $words 1 end]
-        if {[llength $values] != $width} {
-            error "record '[string trim $line]' has [llength $values] values, $width expected"
-        }
-        foreach value $values {
-            if {![is_number $value]} {
-                error "record '[string trim $line]' holds '$value', which is no number"
-            }
-        }
-        lappend found $values
-    }
-    return $found
-}
-
 proc characterize::mean {values} {
     set sum 0.0
     foreach value $values {
@@ -87,22 +63,20 @@ proc characterize::sigma {values} {
     return [expr {sqrt($sum / ([llength $values] - 1))}]
 }
 
+proc characterize::records {lines tag width} {
+    if {[catch {measure::records $lines $tag $width} found]} {
+        error [regsub {^measure: } $found ""]
+    }
+    return $found
+}
+
 # Least-squares slope of column y against column x.
 proc characterize::slope {records x y} {
     set xs [lmap record $records {lindex $record $x}]
-    set ys [lmap record $records {lindex $record $y}]
     if {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs] < 1e-3} {
         error "the input levels do not differ by 1 mV"
     }
-    set mean_x [mean $xs]
-    set mean_y [mean $ys]
-    set sxx 0.0
-    set sxy 0.0
-    foreach vx $xs vy $ys {
-        set sxx [expr {$sxx + ($vx - $mean_x) ** 2}]
-        set sxy [expr {$sxy + ($vx - $mean_x) * ($vy - $mean_y)}]
-    }
-    return [expr {$sxy / $sxx}]
+    return [measure::slope [lmap record $records {list [lindex $record $x] [lindex $record $y]}]]
 }
 
 # Returns the member of the list within tolerance of the value, or "".

@@ -1,6 +1,9 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [info script]] measure.tcl]
+
 namespace eval plots {
+    namespace path ::measure
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable corners {tt slow_cold fast_hot}
     variable modes {0.5 1.1}
@@ -14,11 +17,6 @@ namespace eval plots {
 proc plots::fail {message} {
     puts stderr "datasheet_plots: $message"
     exit 1
-}
-
-proc plots::is_number {text} {
-    return [expr {[string is double -strict $text] && ![string match -nocase *nan* $text] \
-        && ![string match -nocase *inf* $text]}]
 }
 
 proc plots::note {name value} {
@@ -116,22 +114,8 @@ proc plots::figure {path name} {
 
 # Records "TAG: n1 n2 ..." that a deck echoes.
 proc plots::records {path tag width} {
-    set found {}
-    foreach line [read_lines $path "log"] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] ne $tag} {
-            continue
-        }
-        set values [lrange $words 1 end]
-        if {[llength $values] != $width} {
-            fail "$path: record '$line' has [llength $values] values, $width expected"
-        }
-        foreach value $values {
-            if {![is_number $value]} {
-                fail "$path: record '$line' holds '$value', which is no number"
-            }
-        }
-        lappend found $values
+    if {[catch {measure::records [read_lines $path "log"] $tag $width} found]} {
+        fail "$path: $found"
     }
     if {[llength $found] == 0} {
         fail "$path has no '$tag' record"

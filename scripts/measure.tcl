@@ -13,9 +13,10 @@ namespace eval measure {
     variable chop_frequency 20e3
 }
 
+# An error, so that scripts that source this file can catch it; run from the
+# command line it ends the script with exit 1.
 proc measure::fail {message} {
-    puts stderr "measure: $message"
-    exit 1
+    error "measure: $message"
 }
 
 proc measure::is_number {text} {
@@ -693,5 +694,8 @@ proc measure::main {arguments} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "measure.tcl"} {
-    measure::main $argv
+    if {[catch {measure::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
 }

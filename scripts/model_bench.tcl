@@ -12,6 +12,9 @@ namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
 source [file join $model::root scripts measure.tcl]
+namespace eval model {
+    namespace path ::measure
+}
 
 proc model::fail {message} {
     puts stderr "model_bench: $message"
@@ -288,4 +291,7 @@ proc model::main {arguments} {
     }
 }
 
-model::main $argv
+if {[catch {model::main $argv} message]} {
+    puts stderr "model_bench: $message"
+    exit 1
+}

@@ -8,7 +8,10 @@
 # Verilator, and writes doc/model_records.rst. The record is written even when
 # a run fails, and the script then exits 1.
 
+source [file join [file dirname [info script]] measure.tcl]
+
 namespace eval records {
+    namespace path ::measure
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable config model/records.toml
     variable out build/model-records
@@ -21,11 +24,6 @@ namespace eval records {
 proc records::fail {message} {
     puts stderr "model_records: $message"
     exit 1
-}
-
-proc records::is_number {text} {
-    return [expr {[string is double -strict $text] && ![string match -nocase *nan* $text] \
-        && ![string match -nocase *inf* $text]}]
 }
 
 # RECORD
