@@ -38,8 +38,10 @@ module twiba #(
   // output common mode, noise, time step
   parameter real CM_OUT_ERROR = 0.0,   // V, output CM less vocm
   parameter real NOISE_DENSITY = 0.0,  // V/rtHz, input-referred, in band
-  parameter int SEED = 1,
+  parameter int SEED = 1,              // mixed with the instance's path, so every instance differs
   parameter real VDD_MIN = 1.62,       // V, lowest specified supply
+  parameter real VDD_MAX = 1.98,       // V, highest specified supply
+  parameter real OUT_HEADROOM = 0.25,  // V, least distance of outp/outn from either rail
   parameter real STEP = 20e-9          // s
 ) (
   input real vdd,
@@ -66,6 +68,8 @@ module twiba #(
   bit [63:0] random_state;
   int chop;
   bit powered;
+  int warnings;                        // range warnings so far, read by the self-check
+  bit outside [3];                     // supply, input CM, output swing
 
   // PARAMETER CHECK
   initial begin
@@ -85,9 +89,33 @@ module twiba #(
     input_half_last = 0.0;
     previous_rise = -1.0;
     last_rise = -1.0;
-    random_state = 64'h9E3779B97F4A7C15 ^ 64'(SEED);
+    random_state = 64'h9E3779B97F4A7C15 ^ 64'(SEED) ^ path_hash($sformatf("%m"));
     powered = 0;
+    warnings = 0;
+    outside = '{0, 0, 0};
   end
+
+  // FNV-1a of the instance path
+  function automatic bit [63:0] path_hash(input string path);
+    bit [63:0] hash;
+    hash = 64'hCBF29CE484222325;
+    for (int k = 0; k < path.len(); k++) begin
+      hash ^= 64'(path[k]);
+      hash *= 64'h100000001B3;
+    end
+    return hash;
+  endfunction
+
+  // RANGE WARNINGS
+  // One warning each time a quantity leaves its range, none while it stays out.
+  task automatic range_warning(input int which, input bit now_outside, input string what,
+                               input real value);
+    if (now_outside && !outside[which]) begin
+      warnings++;
+      $display("twiba: warning: %s (%g) at %t", what, value, $realtime);
+    end
+    outside[which] = now_outside;
+  endtask
 
   // CHOP FREQUENCY
   // Taken from the clock, so the chopper conductances follow the bench.
@@ -152,6 +180,9 @@ module twiba #(
       input_half += 0.5 * NOISE_DENSITY / $sqrt(2.0 * h) * gaussian();
 
     cm_in = 0.5 * (inp + inn);
+    range_warning(0, vdd - vss > VDD_MAX + 1e-3, "supply above its range", vdd - vss);
+    range_warning(1, powered && (cm_in < CM_LOW - 10e-3 || cm_in > CM_HIGH + 10e-3),
+                  "input CM outside its range, held at the range's end", cm_in);
     gm = at_cm(cm_in, GM_LOW, GM_MID, GM_HIGH);
     g_in = at_cm(cm_in, G_IN_LOW, G_IN_MID, G_IN_HIGH);
     c_i = at_cm(cm_in, C_I_LOW, C_I_MID, C_I_HIGH);
@@ -201,7 +232,22 @@ module twiba #(
   end
 
   // OUTPUTS
-  assign outp = powered ? vocm + CM_OUT_ERROR + o : vss;
-  assign outn = powered ? vocm + CM_OUT_ERROR - o : vss;
+  // Clipped at the output stage's swing, which the loop cannot leave.
+  real outp_linear, outn_linear, swing_low, swing_high;
+
+  always @(*) begin
+    swing_low = vss + OUT_HEADROOM;
+    swing_high = vdd - OUT_HEADROOM;
+    outp_linear = vocm + CM_OUT_ERROR + o;
+    outn_linear = vocm + CM_OUT_ERROR - o;
+    outp = !powered ? vss : (outp_linear < swing_low ? swing_low
+                          : (outp_linear > swing_high ? swing_high : outp_linear));
+    outn = !powered ? vss : (outn_linear < swing_low ? swing_low
+                          : (outn_linear > swing_high ? swing_high : outn_linear));
+  end
+
+  always @(outp or outn)
+    range_warning(2, powered && (outp != outp_linear || outn != outn_linear),
+                  "output clipped at its swing", outp_linear - outn_linear);
 
 endmodule

@@ -1,6 +1,15 @@
 // Self-checking bench of the TWIBA model against its own DC equations.
 `timescale 1ns / 1ps
 
+`define CHECK_PARAMETERS \
+    .CM_LOW(CM_LOW), .CM_MID(CM_MID), .CM_HIGH(CM_HIGH), \
+    .GM_LOW(GM_LOW), .GM_MID(GM_MID), .GM_HIGH(GM_HIGH), \
+    .G_IN_LOW(G_IN), .G_IN_MID(G_IN), .G_IN_HIGH(G_IN), \
+    .C_I_LOW(C_I), .C_I_MID(C_I), .C_I_HIGH(C_I), \
+    .G_O(G_O), .C_O(C_O), .GM_POLE(3e6), .V_OS(V_OS), .R_ON_IN(R_ON), .R_ON_OUT(R_ON), \
+    .R_IN(R_IN), .C_IN(C_IN), .R_F(R_F), .C_F(C_F), .C_SUM(C_SUM), .C_AMP(C_AMP), \
+    .R_FILTER(R_FILTER), .C_FILTER(C_FILTER), .C_LOAD(C_LOAD), .CM_OUT_ERROR(CM_OUT_ERROR)
+
 module twiba_check_tb;
 
   // KNOWN PARAMETERS
@@ -21,19 +30,33 @@ module twiba_check_tb;
   real zero = 0.0;
   int failures = 0;
 
-  twiba #(
-    .CM_LOW(CM_LOW), .CM_MID(CM_MID), .CM_HIGH(CM_HIGH),
-    .GM_LOW(GM_LOW), .GM_MID(GM_MID), .GM_HIGH(GM_HIGH),
-    .G_IN_LOW(G_IN), .G_IN_MID(G_IN), .G_IN_HIGH(G_IN),
-    .C_I_LOW(C_I), .C_I_MID(C_I), .C_I_HIGH(C_I),
-    .G_O(G_O), .C_O(C_O), .GM_POLE(3e6), .V_OS(V_OS), .R_ON_IN(R_ON), .R_ON_OUT(R_ON),
-    .R_IN(R_IN), .C_IN(C_IN), .R_F(R_F), .C_F(C_F), .C_SUM(C_SUM), .C_AMP(C_AMP),
-    .R_FILTER(R_FILTER), .C_FILTER(C_FILTER), .C_LOAD(C_LOAD),
-    .CM_OUT_ERROR(CM_OUT_ERROR), .NOISE_DENSITY(0.0)
-  ) dut (
+  twiba #(`CHECK_PARAMETERS, .NOISE_DENSITY(0.0)) dut (
     .vdd(vdd), .vss(zero), .inp(inp), .inn(inn), .vocm(vocm),
     .ph1(ph1), .ph2(ph2), .outp(outp), .outn(outn)
   );
+
+  // Two noisy copies with the same SEED, which must still draw apart.
+  real noisy_a_p, noisy_a_n, noisy_b_p, noisy_b_n;
+
+  twiba #(`CHECK_PARAMETERS, .NOISE_DENSITY(150e-9)) noisy_a (
+    .vdd(vdd), .vss(zero), .inp(inp), .inn(inn), .vocm(vocm),
+    .ph1(ph1), .ph2(ph2), .outp(noisy_a_p), .outn(noisy_a_n)
+  );
+
+  twiba #(`CHECK_PARAMETERS, .NOISE_DENSITY(150e-9)) noisy_b (
+    .vdd(vdd), .vss(zero), .inp(inp), .inn(inn), .vocm(vocm),
+    .ph1(ph1), .ph2(ph2), .outp(noisy_b_p), .outn(noisy_b_n)
+  );
+
+  // The model benches' chop clock, whose period is measured here.
+  logic clock_ph1, clock_ph2;
+  twiba_chop_clock clock (.ph1(clock_ph1), .ph2(clock_ph2));
+
+  realtime clock_rises[$];
+  realtime ph2_rise, ph2_high;
+  always @(posedge clock_ph1) if ($realtime > 0) clock_rises.push_back($realtime);
+  always @(posedge clock_ph2) ph2_rise = $realtime;
+  always @(negedge clock_ph2) ph2_high = $realtime - ph2_rise;
 
   // EQUATIONS
   // Half-circuit DC output for half the input and half the OTA offset, with
@@ -102,7 +125,7 @@ module twiba_check_tb;
     mean = sum / (periods * 2500);
   endtask
 
-  real mean, want, quiet;
+  real mean, want, quiet, period_error;
 
   initial begin
     vdd = 0.0; inp = 0.8; inn = 0.8; vocm = 0.9;
@@ -144,6 +167,43 @@ module twiba_check_tb;
     want = 2.0 * dc_output(10e-3, 0.0, GM_MID, G_IN + 2.0 * chopper_conductance(C_I),
                            G_O + 2.0 * chopper_conductance(C_O));
     check("gain, chopped", (mean - quiet) / 20e-3, want / 20e-3, 1e-3);
+
+    // chop clock: every period exactly 50 us, ph2 high for 24.8 us
+    if (clock_rises.size() < 5) begin
+      failures++;
+      $display("FAIL  chop clock: %0d rising edges of ph1", clock_rises.size());
+    end else begin
+      period_error = 0.0;
+      for (int k = 1; k < clock_rises.size(); k++)
+        period_error = magnitude(clock_rises[k] - clock_rises[k - 1] - 50000.0) > period_error
+                       ? magnitude(clock_rises[k] - clock_rises[k - 1] - 50000.0) : period_error;
+      check($sformatf("chop clock, largest period error over %0d periods (ns)",
+                      clock_rises.size() - 1), period_error, 0.0, 0.0);
+    end
+    check("chop clock ph2 high (ns)", ph2_high, 24800.0, 0.0);
+
+    // seed per instance
+    if (noisy_a_p == noisy_b_p) begin
+      failures++;
+      $display("FAIL  two instances with the same SEED make the same noise");
+    end else
+      $display("pass  two instances with the same SEED draw apart");
+
+    // output swing: a 200 mV input drives the outputs into their swing
+    check("no range warning in range", dut.warnings, 0.0, 0.0);
+    inp = 0.8 + 100e-3; inn = 0.8 - 100e-3;
+    #200000;
+    check("outp held at the swing", outp, vdd - 0.25, 1e-12);
+    check("outn held at the swing", outn, 0.25, 1e-12);
+    check("one warning for the clipped output", dut.warnings, 1.0, 0.0);
+
+    // supply and input CM out of range
+    inp = 1.3; inn = 1.3;
+    #20000;
+    check("a warning for the input CM", dut.warnings, 2.0, 0.0);
+    vdd = 2.2;
+    #20000;
+    check("a warning for the supply", dut.warnings, 3.0, 0.0);
 
     if (failures > 0)
       $fatal(1, "twiba_check_tb: %0d failed", failures);

@@ -9,7 +9,8 @@ namespace eval characterize {
     variable nominal_gain 20.0
     variable gain_band 0.02
     variable chop_frequency 20e3
-    variable corners {tt slow_cold fast_hot}
+    variable corners {tt slow_cold fast_hot hot_res_high}
+    variable adc_corners {tt slow_cold fast_hot}    ;# the release-1 record, kept as it ran
 
     # ADC LOAD PLAN
     variable capacitors_pf {0.02 0.05 0.1 0.2 0.5 1 2}
@@ -18,6 +19,8 @@ namespace eval characterize {
     # COMMON-MODE TONE PLAN
     variable tone_frequencies_khz {20 60 100}
     variable tone_phases_deg {0 90}
+    variable tone_peak 0.05
+    variable tone_cms {0.5 1.1}
     variable samples 20
 }
 
@@ -162,6 +165,7 @@ proc characterize::tone_shift {lines} {
     variable nominal_gain
     variable tone_frequencies_khz
     variable tone_phases_deg
+    variable tone_peak
 
     check_log $lines
     set cases [records $lines tone: 5]
@@ -208,6 +212,8 @@ proc characterize::tone_shift {lines} {
             lappend amplitudes $amplitude
             lappend parts [expr {1e6 * ($offset - $reference) / $amplitude}]
         }
+        # The offset itself, sign kept, under a tone of the plan's peak in phase with ph1.
+        dict set result signed_${tone}k_uv [expr {1e6 * $reference + $tone_peak * [lindex $parts 0]}]
         set magnitude [tcl::mathfunc::hypot {*}$parts]
         dict set result shift_${tone}k_uv_per_v $magnitude
         if {$worst eq "" || $magnitude > $worst} {
@@ -369,7 +375,7 @@ proc characterize::format_capacitance {result} {
 # ADC LOAD RECORD
 
 proc characterize::adc_load {signoff_log runs record} {
-    variable corners
+    variable adc_corners
     variable capacitors_pf
     variable rates_ksps
     variable nominal_gain
@@ -413,7 +419,7 @@ proc characterize::adc_load {signoff_log runs record} {
     set largest [dict create]
     set gain_rows {}
     set largest_rows {}
-    foreach corner $corners {
+    foreach corner $adc_corners {
         set row [list $corner]
         foreach rate $rates_ksps {
             set points {}
@@ -547,6 +553,8 @@ proc characterize::cm_tone {signoff_log runs record} {
     variable corners
     variable samples
     variable tone_frequencies_khz
+    variable tone_cms
+    variable tone_peak
 
     set signoff [read_signoff $signoff_log]
     set failures [dict get $signoff failures]
@@ -559,65 +567,82 @@ proc characterize::cm_tone {signoff_log runs record} {
         incr total
         incr extracted_runs [extracted $folder]
         set corner [corner_of $name]
-        if {$corner eq "" || ![regexp {_sample_(\d+)$} $name -> sample]} {
-            lappend failures "$name: no corner and sample of the plan"
+        if {$corner eq "" || ![regexp {_vcm_([0-9.]+)_sample_(\d+)$} $name -> cm sample]
+            || [member $cm $tone_cms 1e-3] eq ""} {
+            lappend failures "$name: no corner, input CM and sample of the plan"
             continue
         }
+        set cm [member $cm $tone_cms 1e-3]
         if {[catch {tone_shift [read_lines [file join $folder run.log]]} run]} {
             lappend failures "$name: $run"
             continue
         }
-        dict set found $corner $sample $run
+        dict set found "$corner $cm" $sample $run
     }
     set netlists [netlist_words $extracted_runs $total failures]
 
     set rows {}
+    set signed_rows {}
     set floors {}
     set summary {}
     foreach corner $corners {
-        set present {}
-        for {set sample 1} {$sample <= $samples} {incr sample} {
-            if {[dict exists $found $corner $sample]} {
-                lappend present $sample
-            } else {
-                lappend failures "$corner: no result of sample $sample"
-            }
-        }
-        if {[llength $present] == 0} {
-            lappend rows [list $corner - "not measured" - - - - -]
-            continue
-        }
-        foreach tone $tone_frequencies_khz {
-            set values {}
-            set worst ""
-            foreach sample $present {
-                set value [dict get $found $corner $sample shift_${tone}k_uv_per_v]
-                lappend values $value
-                if {$worst eq "" || $value > $worst} {
-                    set worst $value
-                    set worst_sample $sample
+        foreach cm $tone_cms {
+            set key "$corner $cm"
+            set present {}
+            for {set sample 1} {$sample <= $samples} {incr sample} {
+                if {[dict exists $found $key $sample]} {
+                    lappend present $sample
+                } else {
+                    lappend failures "$corner, CM $cm V: no result of sample $sample"
                 }
             }
-            set average [mean $values]
-            set spread [sigma $values]
-            lappend rows [list $corner $tone [format %.1f $average] [format %.1f $spread] \
-                [format %.1f [tcl::mathfunc::min {*}$values]] [format %.1f $worst] $worst_sample \
-                [format %.2f [expr {0.05 * $worst}]]]
-            lappend summary mean_uv_per_v_${corner}_${tone}k $average sigma_uv_per_v_${corner}_${tone}k $spread \
-                worst_uv_per_v_${corner}_${tone}k $worst worst_sample_${corner}_${tone}k $worst_sample
-        }
-        set floor ""
-        foreach sample $present {
-            set value [dict get $found $corner $sample floor_uv_per_v]
-            if {$floor eq "" || $value > $floor} {
-                set floor $value
-                set floor_sample $sample
+            if {[llength $present] == 0} {
+                lappend rows [list $corner $cm - "not measured" - - - - -]
+                lappend signed_rows [list $corner $cm - "not measured" - - -]
+                continue
             }
+            foreach tone $tone_frequencies_khz {
+                set values {}
+                set signed {}
+                set worst ""
+                foreach sample $present {
+                    set value [dict get $found $key $sample shift_${tone}k_uv_per_v]
+                    lappend values $value
+                    lappend signed [dict get $found $key $sample signed_${tone}k_uv]
+                    if {$worst eq "" || $value > $worst} {
+                        set worst $value
+                        set worst_sample $sample
+                    }
+                }
+                set average [mean $values]
+                set spread [sigma $values]
+                lappend rows [list $corner $cm $tone [format %.1f $average] [format %.1f $spread] \
+                    [format %.1f [tcl::mathfunc::min {*}$values]] [format %.1f $worst] $worst_sample \
+                    [format %.2f [expr {$tone_peak * $worst}]]]
+                set signed_mean [mean $signed]
+                set signed_spread [expr {3.0 * [sigma $signed]}]
+                lappend signed_rows [list $corner $cm $tone [format %.1f $signed_mean] \
+                    [format %.1f $signed_spread] [format %.1f [expr {$signed_mean - $signed_spread}]] \
+                    [format %.1f [expr {$signed_mean + $signed_spread}]]]
+                set tag ${corner}_cm[string map {. p} $cm]_${tone}k
+                lappend summary mean_uv_per_v_$tag $average sigma_uv_per_v_$tag $spread \
+                    worst_uv_per_v_$tag $worst worst_sample_$tag $worst_sample \
+                    signed_mean_uv_$tag $signed_mean signed_3sigma_uv_$tag $signed_spread
+            }
+            set floor ""
+            foreach sample $present {
+                set value [dict get $found $key $sample floor_uv_per_v]
+                if {$floor eq "" || $value > $floor} {
+                    set floor $value
+                    set floor_sample $sample
+                }
+            }
+            lappend floors [list $corner $cm [llength $present] [format %.1f $floor] $floor_sample]
+            lappend summary floor_uv_per_v_${corner}_cm[string map {. p} $cm] $floor
         }
-        lappend floors [list $corner [llength $present] [format %.1f $floor] $floor_sample]
-        lappend summary floor_uv_per_v_$corner $floor
     }
 
+    set peak_mv [format %.0f [expr {1e3 * $tone_peak}]]
     set lines {}
     lappend lines ".. Generated by scripts/characterize.tcl, which make cm-tone runs."
     lappend lines ".. Rerun make cm-tone rather than editing this file."
@@ -629,10 +654,11 @@ proc characterize::cm_tone {signoff_log runs record} {
     lappend lines "mixes down to DC where the tone sits at the chop frequency or an odd harmonic"
     lappend lines "of it. The ADC averages whole chop periods, so that DC is an input offset."
     lappend lines ""
-    lappend lines "We drove both inputs through 100 Ohm each with a 50 mV peak tone and no"
-    lappend lines "differential input (benches/cm_tone.sp), and stepped through the cases in"
-    lappend lines "one transient: no tone, 20, 60 and 100 kHz at two phases each, and no tone"
-    lappend lines "again. Phase 0 is the tone's rising zero crossing at the start of ph1."
+    lappend lines "We drove both inputs through 100 Ohm each with a $peak_mv mV peak tone and no"
+    lappend lines "differential input (benches/cm_tone.sp), at input CM [join $tone_cms " and "] V, and stepped"
+    lappend lines "through the cases in one transient: no tone, 20, 60 and 100 kHz at two phases"
+    lappend lines "each, and no tone again. Phase 0 is the tone's rising zero crossing at the"
+    lappend lines "start of ph1, which is the tone in phase with ph1."
     lappend lines ""
     lappend lines "- Each case is read over its last four whole chop periods, after at least"
     lappend lines "  80 us at full tone. The offset is the mean of outp - outn over 20 V/V, less"
@@ -643,22 +669,38 @@ proc characterize::cm_tone {signoff_log runs record} {
     lappend lines "- The shift is linear in the tone, so it varies with the tone's phase as"
     lappend lines "  M cos(phase - phase0). The cases at 0 and 90 degrees give the shift at the"
     lappend lines "  worst phase, M, as the root of the sum of their squares."
+    lappend lines "- The signed offset is the sample's offset without tone plus its shift at"
+    lappend lines "  phase 0 for a $peak_mv mV tone, with its sign kept. Its mean and 3 sigma over"
+    lappend lines "  the samples give the spread that a product sees."
+    lappend lines "- A tone a little off the chop frequency turns its phase slowly against the"
+    lappend lines "  clock, so the offset beats at the difference frequency with the amplitude"
+    lappend lines "  M times the tone's peak. The worst-phase column is therefore also the"
+    lappend lines "  amplitude of that beat in the signal band."
     lappend lines "- The floor is the difference of the two cases without tone per volt of"
     lappend lines "  tone, a bound on what the bench resolves."
     lappend lines ""
     lappend lines {*}[heading Run -]
     lappend lines {*}[run_table $signoff $netlists \
-        "$total, one for each corner and fixed-seed mismatch sample ($samples a corner)" characterization/loads.toml]
+        "$total, one for each corner, input CM and fixed-seed mismatch sample ($samples a corner and CM)" \
+        characterization/loads.toml]
     lappend lines ""
     lappend lines {*}[heading Results -]
-    lappend lines "Shift at the worst phase over the mismatch samples, uV/V of tone, and the"
-    lappend lines "worst sample's shift for a 50 mV tone in uV:"
+    lappend lines "Signed input offset with a $peak_mv mV tone in phase with ph1, over the mismatch"
+    lappend lines "samples, uV:"
     lappend lines ""
-    lappend lines {*}[::simple_table {Corner "Tone (kHz)" Mean Sigma Least Worst "Worst sample" "Worst at 50 mV (uV)"} $rows]
+    lappend lines {*}[::simple_table {Corner "CM (V)" "Tone (kHz)" Mean "3 sigma" "Mean - 3 sigma" "Mean + 3 sigma"} \
+        $signed_rows]
+    lappend lines ""
+    lappend lines "Shift at the worst phase over the mismatch samples, uV/V of tone, and the"
+    lappend lines "worst sample's shift for a $peak_mv mV tone in uV, which is also the amplitude"
+    lappend lines "of the beat of a tone near that frequency:"
+    lappend lines ""
+    lappend lines {*}[::simple_table {Corner "CM (V)" "Tone (kHz)" Mean Sigma Least Worst "Worst sample" \
+        "Worst at $peak_mv mV (uV)"} $rows]
     lappend lines ""
     lappend lines "Largest floor over the samples, uV/V:"
     lappend lines ""
-    lappend lines {*}[::simple_table {Corner Samples Floor Sample} $floors]
+    lappend lines {*}[::simple_table {Corner "CM (V)" Samples Floor Sample} $floors]
     lappend lines ""
     lappend lines {*}[failure_lines $failures]
     write_text $record $lines

@@ -48,10 +48,12 @@ check_figures characterize_adc_no_log \
 # The offset is vout/20 - vin, 10 and 12 uV without tone. At 20 kHz the shifts
 # are 300 and -400 uV/V, so 500 at the worst phase, at 60 kHz -120 and 50 (130),
 # and at 100 kHz 60 and 80 (100) with 40 mV of tone at 90 degrees. The floor is
-# 2 uV over the mean amplitude of 48.33 mV.
+# 2 uV over the mean amplitude of 48.33 mV. The signed offsets under a 50 mV
+# tone at phase 0 are 11 + 0.05 times the phase-0 shift: 26, 5 and 14 uV.
 set tone_known [read_text [file join $characterization_cases tone_known.log]]
 set tone_figures {shift_20k_uv_per_v 500 shift_60k_uv_per_v 130 shift_100k_uv_per_v 100
-                  shift_uv_per_v 500 floor_uv_per_v 41.37931}
+                  shift_uv_per_v 500 floor_uv_per_v 41.37931
+                  signed_20k_uv 26 signed_60k_uv 5 signed_100k_uv 14}
 check_figures characterize_tone_known \
     [list $characterize tone_shift --log [file join $characterization_cases tone_known.log]] $tone_figures 1e-4
 check_figures characterize_tone_cases_reversed [list $characterize tone_shift --log \
@@ -241,7 +243,10 @@ characterization_adc_case characterize_adc_record_no_signoff_log $runs \
 # in another: at tt 100 + s uV/V at 20 kHz (mean 110.5, sigma 5.916, worst 120 at
 # sample 20), 200 - s at 60 kHz (worst 199 at sample 1) and 50 at 100 kHz except
 # 80 at sample 7. slow_cold is twice tt, and fast_hot is tt in reverse sample
-# order. The cases without tone differ by 0.01 s uV, a floor of 0.2 s uV/V.
+# order, and hot_res_high three times tt. Both input CMs carry the same runs.
+# The cases without tone differ by 0.01 s uV, a floor of 0.2 s uV/V. The
+# signed offset at phase 0 is 13 + 0.035 s uV at tt and 20 kHz (mean 13.3675,
+# 3 sigma 0.621187).
 
 proc characterization_tone_log {magnitudes drift} {
     set off_first 10e-6
@@ -266,12 +271,16 @@ proc characterization_tone_tree {name} {
         set magnitudes [list [expr {100 + $sample}] [expr {200 - $sample}] [expr {$sample == 7 ? 80 : 50}]]
         set reverse [expr {21 - $sample}]
         set reversed [list [expr {100 + $reverse}] [expr {200 - $reverse}] [expr {$reverse == 7 ? 80 : 50}]]
-        characterization_run [file join $runs spec cm_tone tt_sample_$sample] \
-            [characterization_tone_log $magnitudes [expr {0.01e-6 * $sample}]]
-        characterization_run [file join $runs spec cm_tone slow_cold_sample_$sample] \
-            [characterization_tone_log [lmap value $magnitudes {expr {2 * $value}}] [expr {0.01e-6 * $sample}]]
-        characterization_run [file join $runs spec cm_tone fast_hot_sample_$sample] \
-            [characterization_tone_log $reversed [expr {0.01e-6 * $reverse}]]
+        foreach cm {0.5 1.1} {
+            characterization_run [file join $runs spec cm_tone tt_vcm_${cm}_sample_$sample] \
+                [characterization_tone_log $magnitudes [expr {0.01e-6 * $sample}]]
+            characterization_run [file join $runs spec cm_tone slow_cold_vcm_${cm}_sample_$sample] \
+                [characterization_tone_log [lmap value $magnitudes {expr {2 * $value}}] [expr {0.01e-6 * $sample}]]
+            characterization_run [file join $runs spec cm_tone fast_hot_vcm_${cm}_sample_$sample] \
+                [characterization_tone_log $reversed [expr {0.01e-6 * $reverse}]]
+            characterization_run [file join $runs spec cm_tone hot_res_high_vcm_${cm}_sample_$sample] \
+                [characterization_tone_log [lmap value $magnitudes {expr {3 * $value}}] [expr {0.01e-6 * $sample}]]
+        }
     }
     return $runs
 }
@@ -283,28 +292,31 @@ proc characterization_tone_case {name runs signoff expect_status figures lines r
 }
 
 set tone_expected {
-    mean_uv_per_v_tt_20k 110.5 sigma_uv_per_v_tt_20k 5.91608 worst_uv_per_v_tt_20k 120 worst_sample_tt_20k 20
-    mean_uv_per_v_tt_60k 189.5 worst_uv_per_v_tt_60k 199 worst_sample_tt_60k 1
-    worst_uv_per_v_tt_100k 80 worst_sample_tt_100k 7 floor_uv_per_v_tt 4
-    mean_uv_per_v_slow_cold_20k 221 worst_uv_per_v_slow_cold_20k 240 worst_sample_slow_cold_20k 20
-    worst_uv_per_v_slow_cold_100k 160
-    worst_uv_per_v_fast_hot_20k 120 worst_sample_fast_hot_20k 1 worst_uv_per_v_fast_hot_60k 199
-    worst_sample_fast_hot_60k 20 worst_sample_fast_hot_100k 14 floor_uv_per_v_fast_hot 4
+    mean_uv_per_v_tt_cm0p5_20k 110.5 sigma_uv_per_v_tt_cm0p5_20k 5.91608 worst_uv_per_v_tt_cm0p5_20k 120
+    worst_sample_tt_cm0p5_20k 20 mean_uv_per_v_tt_cm0p5_60k 189.5 worst_uv_per_v_tt_cm0p5_60k 199
+    worst_sample_tt_cm0p5_60k 1 worst_uv_per_v_tt_cm0p5_100k 80 worst_sample_tt_cm0p5_100k 7
+    floor_uv_per_v_tt_cm0p5 4 worst_uv_per_v_tt_cm1p1_20k 120
+    signed_mean_uv_tt_cm0p5_20k 13.3675 signed_3sigma_uv_tt_cm0p5_20k 0.621187
+    mean_uv_per_v_slow_cold_cm0p5_20k 221 worst_uv_per_v_slow_cold_cm0p5_20k 240
+    worst_sample_slow_cold_cm0p5_20k 20 worst_uv_per_v_slow_cold_cm1p1_100k 160
+    worst_uv_per_v_fast_hot_cm0p5_20k 120 worst_sample_fast_hot_cm0p5_20k 1 worst_uv_per_v_fast_hot_cm0p5_60k 199
+    worst_sample_fast_hot_cm0p5_60k 20 worst_sample_fast_hot_cm1p1_100k 14 floor_uv_per_v_fast_hot_cm0p5 4
+    worst_uv_per_v_hot_res_high_cm1p1_20k 360
 }
 set runs [characterization_tone_tree tone_tree]
 characterization_tone_case characterize_tone_record $runs [characterization_signoff tone_signoff] 0 \
     $tone_expected {} {"120.0" "6.00" "extracted core" "None. Every planned run was read."}
 
 set runs [characterization_tone_tree tone_missing_sample]
-file delete -force [file join $runs spec cm_tone slow_cold_sample_13]
+file delete -force [file join $runs spec cm_tone slow_cold_vcm_1.1_sample_13]
 characterization_tone_case characterize_tone_record_missing_sample $runs [characterization_signoff tone_signoff] 1 \
-    {worst_uv_per_v_slow_cold_20k 240} {} {"slow_cold: no result of sample 13"}
+    {worst_uv_per_v_slow_cold_cm1p1_20k 240} {} {"slow_cold, CM 1.1 V: no result of sample 13"}
 
 set runs [characterization_tone_tree tone_garbled_sample]
-characterization_run [file join $runs spec cm_tone tt_sample_4] [string map {"tone: 60 90 0.05" "tone: 60 90 0.0q"} \
+characterization_run [file join $runs spec cm_tone tt_vcm_0.5_sample_4] [string map {"tone: 60 90 0.05" "tone: 60 90 0.0q"} \
     [characterization_tone_log {104 196 50} 0.04e-6]]
 characterization_tone_case characterize_tone_record_garbled $runs [characterization_signoff tone_signoff] 1 \
-    {} {} {"tt_sample_4: record" "tt: no result of sample 4"}
+    {} {} {"tt_vcm_0.5_sample_4: record" "tt, CM 0.5 V: no result of sample 4"}
 
 characterization_tone_case characterize_tone_record_no_runs [file join $characterization_work no_such_runs] \
-    [characterization_signoff tone_signoff] 1 {} {} {"tt: no result of sample 1" "not measured"}
+    [characterization_signoff tone_signoff] 1 {} {} {"tt, CM 0.5 V: no result of sample 1" "not measured"}

@@ -120,13 +120,13 @@ proc model_check {name directory model expect_pass simulator} {
     global root
     file delete -force $directory
     file mkdir $directory
-    set bench [file join $root model twiba_check_tb.sv]
+    set bench [list [file join $root model twiba_check_tb.sv] [file join $root model twiba_chop_clock.sv]]
     if {$simulator eq "icarus"} {
-        set build [list iverilog -g2012 -o [file join $directory check.vvp] $model $bench]
+        set build [list iverilog -g2012 -o [file join $directory check.vvp] $model {*}$bench]
         set run [list vvp -n [file join $directory check.vvp]]
     } else {
         set build [list verilator --binary --timing -Wno-fatal --top-module twiba_check_tb \
-            --Mdir $directory -o check $model $bench]
+            --Mdir $directory -o check $model {*}$bench]
         set run [list [file join $directory check]]
     }
     if {[catch {exec {*}$build 2>@1} output]} {
