@@ -356,37 +356,94 @@ A common-mode tone on the shunt lines reaches the OTA through the input network,
 unchopped. Under mismatch the OTA turns part of it into a differential output,
 and the output chopper mixes the part at the chop frequency or an odd harmonic
 down to DC, where it is an input offset. ``make cm-tone``
-(``benches/cm_tone.sp``, record in ``doc/cm_tone.rst``) applied a 50 mV tone at
-the worst phase against the chop clock, over 20 samples at each corner, extracted
-core. The shift in µV of input offset per volt of tone peak:
+(``benches/cm_tone.sp``, record in ``doc/cm_tone.rst``) applied a 50 mV tone
+at 0 and 90 degrees against the chop clock, at input CM 0.5 and 1.1 V, over 20
+samples at each of the four corners, extracted core.
+
+The signed input offset with a 50 mV tone in phase with ph1, mean and 3σ over
+the samples, at the worst corner of each row:
 
 .. list-table::
    :header-rows: 1
 
    * - Tone
-     - Mean over samples and corners
-     - Worst sample
-     - Worst, 50 mV tone
+     - Input CM
+     - Mean
+     - 3σ
+     - Mean − 3σ to mean + 3σ
+     - Corner
    * - 20 kHz
-     - 505 to 582 µV/V
-     - 1536 µV/V (fast_hot)
-     - 77 µV
+     - 0.5 V
+     - 1.9 µV
+     - 123.7 µV
+     - −121.8 to 125.6 µV
+     - slow_cold
+   * - 20 kHz
+     - 1.1 V
+     - 5.1 µV
+     - 108.7 µV
+     - −103.6 to 113.9 µV
+     - slow_cold
    * - 60 kHz
-     - 161 to 209 µV/V
-     - 531 µV/V (tt)
-     - 27 µV
+     - 0.5 V
+     - 1.4 µV
+     - 50.3 µV
+     - −48.9 to 51.7 µV
+     - slow_cold
    * - 100 kHz
-     - 83 to 149 µV/V
-     - 363 µV/V (tt)
-     - 18 µV
+     - 0.5 V
+     - 1.6 µV
+     - 37.5 µV
+     - −35.9 to 39.1 µV
+     - slow_cold
 
-The in-phase part is random over the samples and falls as 1/k with the harmonic,
-which points at the OTA's common-mode rejection under device mismatch rather
-than a layout asymmetry, and we found no cheap change to the circuit that
-reduces it. A tone of a few mV at the chop frequency therefore stays well inside
-the offset budget, but a 50 mV one uses most of it: the shunt lines need
-common-mode filtering where the rail carries switching noise near 20, 60 or
-100 kHz, or the chop frequency must be placed away from it.
+The mean stays within 6 µV of the offset without tone. The spread is random
+mismatch in the OTA's common-mode rejection, so it is centred on zero and falls
+as 1/k with the harmonic, and we found no cheap change to the circuit that
+reduces it. A 50 mV tone at 20 kHz therefore takes the 3σ offset past the
+specification's 100 µV, while a tone of a few mV stays well inside it.
+
+A tone a little off the chop frequency turns its phase slowly against the clock,
+so the offset beats at the difference frequency, inside the signal band, with an
+amplitude equal to the shift at the worst phase. The worst sample shifts by
+1736 µV per volt at 20 kHz (slow_cold, CM 0.5 V), a beat of 87 µV for 50 mV.
+A direct run of a 50 mV tone at 20.05 kHz (``signoff sim
+characterization/loads.toml cm_beat --samples 4``, tt, CM 0.5 V, extracted
+core, 2026-12-24) read a 50 Hz beat of 37.0, 26.0, 67.7 and 71.9 µV on the
+first four samples, where the tone record's worst-phase shifts give 37.1, 25.9,
+68.0 and 72.0 µV. The shunt lines therefore need common-mode filtering where
+the rail carries switching noise near 20, 60 or 100 kHz, or the chop frequency
+must be placed away from it.
+
+Input junctions
+---------------
+
+The bulk-driven inputs forward-bias their bulk-source junctions by a few
+hundred mV. The specification holds the forward bias at 105 C, where the
+junction current is largest. At lower temperatures the forward bias is larger
+but the current is far smaller, so the input current and its shot noise are
+largest when hot. The junction bench, swept in temperature at each corner's
+process and supply (``signoff sim signoff/twiba.toml junction --at
+temp=-40,27,105``, 2026-12-24, extracted core, input CM 0.5 to 1.1 V) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Largest forward bias
+     - Bulk current an input
+   * - −40 C
+     - 360 to 385 mV
+     - 14 to 15 pA
+   * - 27 C
+     - 258 to 284 mV
+     - 0.13 to 0.25 nA
+   * - 105 C
+     - 150 to 173 mV
+     - 6.5 to 10.4 nA
+
+The lowest figure of each range is at hot_res_high and the highest at
+slow_cold's process and supply.
 
 Layout
 ------

@@ -695,8 +695,8 @@ proc characterize::cm_tone {signoff_log runs record} {
     lappend lines "worst sample's shift for a $peak_mv mV tone in uV, which is also the amplitude"
     lappend lines "of the beat of a tone near that frequency:"
     lappend lines ""
-    lappend lines {*}[::simple_table {Corner "CM (V)" "Tone (kHz)" Mean Sigma Least Worst "Worst sample" \
-        "Worst at $peak_mv mV (uV)"} $rows]
+    lappend lines {*}[::simple_table [list Corner "CM (V)" "Tone (kHz)" Mean Sigma Least Worst "Worst sample" \
+        "Worst at $peak_mv mV (uV)"] $rows]
     lappend lines ""
     lappend lines "Largest floor over the samples, uV/V:"
     lappend lines ""
