@@ -55,9 +55,10 @@ let output = v(outp) - v(outn)
 meas tran held_in avg input from=400u to=600u
 meas tran held_out avg output from=2.6m to=2.8m
 let gain_stopped_ph1 = held_out/held_in
+* The shift from chopping to ph1 held, referred to the input, is what the
+* amplifier keeps of the OTA's own offset once nothing chops it.
 meas tran held_chopped_out avg output from=400u to=600u
-let offset_chopped_uv = 1e6*(held_chopped_out/20 - held_in)
-let offset_held_uv = 1e6*(held_out/20 - held_in)
-print gain_stopped_ph1 offset_chopped_uv offset_held_uv
+let offset_held_uv = 1e6*(held_out - held_chopped_out)/20
+print gain_stopped_ph1 offset_held_uv
 .endc
 .end

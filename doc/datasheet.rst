@@ -415,6 +415,29 @@ first four samples, where the tone record's worst-phase shifts give 37.1, 25.9,
 the rail carries switching noise near 20, 60 or 100 kHz, or the chop frequency
 must be placed away from it.
 
+Stopped clock
+-------------
+
+The chop clock must run whenever the output is read. A stopped clock is not
+flagged by the amplifier, and its output then looks plausible but is wrong
+(``benches/stopped_clock.sp``, ``signoff sim characterization/loads.toml
+stopped_clock --samples 20``, 2026-12-24, extracted core, +10 mV in, read 2 ms
+after the stop):
+
+- With both phases low, both choppers are open and the OTA is cut off from the
+  network. The output settles near minus the input, −0.74 to −1.18 V/V over the
+  four corners and the 20 samples at tt.
+- With ph1 held high, nothing chops the OTA's own offset. The gain stays near
+  20, but the input offset moves by −4.85 to +5.02 mV over the 20 samples at
+  tt (σ 2.4 mV), fifty times the specification's limit.
+
+The system must therefore keep the clock running, or discard the readings
+from the moment it stops until whole chop periods after it restarts. Release 2
+adds a ``hold`` input to its ripple-reduction loop, which must be asserted
+whenever the clock is stopped, so that the loop's integrator does not run away
+on a static ripple. A clock-loss flag that drives ``hold`` and parks the
+choppers is planned with the clock generator.
+
 Input junctions
 ---------------
 

@@ -654,6 +654,194 @@ proc measure::noise_split {lines directory} {
     print bulk_current_na [expr {1e9 * $bulk}]
 }
 
+# SAMPLED NOISE: records "noise_sampling: RATE LOW HIGH". Beside the log,
+# noise_output holds frequency, onoise_spectrum and inoise_spectrum in columns
+# under a line of their names, as ngspice's wrdata writes them. A sampler at
+# RATE folds the output's noise power from LOW to HIGH into its Nyquist band.
+
+proc measure::spectrum {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set names ""
+    set rows {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} {
+            continue
+        }
+        if {$names eq ""} {
+            set names $words
+            foreach name {frequency onoise_spectrum inoise_spectrum} {
+                if {$name ni $names} {
+                    fail "$path has no column $name"
+                }
+            }
+            continue
+        }
+        if {[llength $words] != [llength $names]} {
+            fail "$path: row '$line' has [llength $words] columns, [llength $names] expected"
+        }
+        foreach word $words {
+            if {![is_number $word]} {
+                fail "$path: row '$line' holds '$word', which is no number"
+            }
+        }
+        set row [dict create]
+        foreach name $names word $words {
+            dict set row $name $word
+        }
+        if {[llength $rows] && [dict get $row frequency] <= [dict get [lindex $rows end] frequency]} {
+            fail "$path: the frequency does not rise at [dict get $row frequency] Hz"
+        }
+        if {[dict get $row frequency] <= 0 || [dict get $row onoise_spectrum] <= 0 || [dict get $row inoise_spectrum] <= 0} {
+            fail "$path: a frequency or density of zero or less at [dict get $row frequency] Hz"
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] < 10} {
+        fail "$path has [llength $rows] rows"
+    }
+    return $rows
+}
+
+# Each interval is integrated as a power law between its end points, which is
+# exact for white and 1/f noise and close on a pole's roll-off.
+proc measure::power_between {f1 s1 f2 s2} {
+    set exponent [expr {log($s2 / $s1) / log($f2 / $f1)}]
+    if {abs($exponent + 1.0) < 1e-9} {
+        return [expr {$s1 * $f1 * log($f2 / $f1)}]
+    }
+    return [expr {$s1 * $f1 / ($exponent + 1.0) * (($f2 / $f1) ** ($exponent + 1.0) - 1.0)}]
+}
+
+proc measure::noise_sampled {lines directory} {
+    set bands [records $lines noise_sampling: 3]
+    require $bands noise_sampling: 1
+    lassign [lindex $bands 0] rate low high
+    if {$rate <= 0 || $low <= 0 || $high <= $low} {
+        fail "a sampling rate of $rate Hz over $low to $high Hz"
+    }
+    if {$high < $rate / 2.0} {
+        fail "the band ends at $high Hz, below half the sampling rate of $rate Hz"
+    }
+    set rows [spectrum [file join $directory noise_output]]
+    set first [dict get [lindex $rows 0] frequency]
+    set last [dict get [lindex $rows end] frequency]
+    if {$first > $low * (1 + 1e-6) || $last < $high * (1 - 1e-6)} {
+        fail "the spectrum spans $first to $last Hz, not $low to $high Hz"
+    }
+
+    set power 0.0
+    set gain ""
+    set previous ""
+    foreach row $rows {
+        set frequency [dict get $row frequency]
+        set density [expr {[dict get $row onoise_spectrum] ** 2}]
+        if {$gain eq "" && $frequency >= $low * (1 - 1e-6)} {
+            set gain [expr {[dict get $row onoise_spectrum] / [dict get $row inoise_spectrum]}]
+        }
+        if {$previous ne ""} {
+            lassign $previous f1 s1
+            set f2 $frequency
+            set s2 $density
+            # Clip the interval to the band, on the same power law.
+            set start [expr {max($f1, $low)}]
+            set stop [expr {min($f2, $high)}]
+            if {$stop > $start} {
+                set exponent [expr {log($s2 / $s1) / log($f2 / $f1)}]
+                set s_start [expr {$s1 * ($start / $f1) ** $exponent}]
+                set s_stop [expr {$s1 * ($stop / $f1) ** $exponent}]
+                set power [expr {$power + [power_between $start $s_start $stop $s_stop]}]
+            }
+        }
+        set previous [list $frequency $density]
+    }
+    set output [expr {sqrt($power / ($rate / 2.0))}]
+    print noise_output_uv [expr {1e6 * sqrt($power)}]
+    print noise_sampled_gain $gain
+    print noise_sampled_nv [expr {1e9 * $output / $gain}]
+}
+
+# SAMPLING ADC: records "adc_continuous: LEVEL VIN VOUT", each level's
+# chop-period average with the continuous load alone, "adc_reference: TIME
+# VALUE", the output of that same run at each instant that a sample is taken,
+# and "adc_sample: LEVEL TIME VALUE IN_MEAN" for each sample that the sampling
+# input held. Every sample is judged against its level's chop-period average.
+# The samples marked IN_MEAN 1 make up the level's mean, against the mean of
+# the references at the same instants, so that ripple at the sampled phases
+# cancels out of the gain shift.
+
+proc measure::sampling {lines} {
+    set continuous [records $lines adc_continuous: 3]
+    set references [records $lines adc_reference: 2]
+    set samples [records $lines adc_sample: 4]
+    require $continuous adc_continuous: 2
+    require $references adc_reference: 2
+    require $samples adc_sample: 2
+
+    set levels [dict create]
+    foreach record $continuous {
+        lassign $record level vin vout
+        if {[dict exists $levels $level]} {
+            fail "level $level is given twice"
+        }
+        dict set levels $level [list $vin $vout]
+    }
+    set held [dict create]
+    set reference [dict create]
+    set worst 0.0
+    foreach record $samples {
+        lassign $record level time value in_mean
+        if {$in_mean != 0 && $in_mean != 1} {
+            fail "a sample at $time s is marked '$in_mean', not 0 or 1"
+        }
+        if {![dict exists $levels $level]} {
+            fail "a sample at $time s of level $level, which has no continuous record"
+        }
+        set ideal [lindex [dict get $levels $level] 1]
+        set worst [expr {max($worst, abs($value - $ideal))}]
+        if {$in_mean == 1} {
+            set match ""
+            foreach candidate $references {
+                if {abs([lindex $candidate 0] - $time) < 1e-9} {
+                    set match [lindex $candidate 1]
+                    break
+                }
+            }
+            if {$match eq ""} {
+                fail "the sample at $time s has no reference at the same instant"
+            }
+            dict lappend held $level $value
+            dict lappend reference $level $match
+        }
+    }
+
+    set continuous_pairs {}
+    set sampled_pairs {}
+    dict for {level pair} $levels {
+        if {![dict exists $held $level]} {
+            fail "level $level has no sample in its mean"
+        }
+        set count [llength [dict get $held $level]]
+        set vin [lindex $pair 0]
+        lappend continuous_pairs [list $vin [expr {[tcl::mathop::+ {*}[dict get $reference $level]] / $count}]]
+        lappend sampled_pairs [list $vin [expr {[tcl::mathop::+ {*}[dict get $held $level]] / $count}]]
+    }
+    set gain_continuous [slope $continuous_pairs]
+    set gain_sampled [slope $sampled_pairs]
+    if {abs($gain_continuous) < 1e-9} {
+        fail "the continuous gain is zero"
+    }
+    print adc_gain_continuous $gain_continuous
+    print adc_gain_sampled $gain_sampled
+    print adc_gain_shift_pct [expr {100.0 * abs($gain_sampled / $gain_continuous - 1.0)}]
+    print adc_sample_error_mv [expr {1e3 * $worst}]
+}
+
 # MAIN
 
 proc measure::main {arguments} {
@@ -663,10 +851,10 @@ proc measure::main {arguments} {
         set arguments [lassign $arguments word]
         if {$word eq "--log"} {
             set arguments [lassign $arguments log]
-        } elseif {$word in {transfer tone offset settle loop impedance bias noise_split}} {
+        } elseif {$word in {transfer tone offset settle loop impedance bias noise_split noise_sampled sampling}} {
             lappend kinds $word
         } else {
-            fail "unknown kind '$word' (transfer, tone, offset, settle, loop, impedance, bias or noise_split)"
+            fail "unknown kind '$word' (transfer, tone, offset, settle, loop, impedance, bias, noise_split, noise_sampled or sampling)"
         }
     }
     if {[llength $kinds] == 0} {
@@ -685,7 +873,7 @@ proc measure::main {arguments} {
     set lines [split [read $channel] \n]
     close $channel
     foreach kind $kinds {
-        if {$kind in {bias noise_split}} {
+        if {$kind in {bias noise_split noise_sampled}} {
             $kind $lines [file dirname $log]
         } else {
             $kind $lines

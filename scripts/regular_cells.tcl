@@ -13,6 +13,18 @@ set cin_count 4
 set cc_side 49.85               ;# 5.0 pF
 set cfilter_side 21.93          ;# 2 x 0.975 pF, the filter poly adds the rest
 
+# RELEASE 2 SIZES
+# Rin and Rf take the same unit as above in parallel strings, so Rf/Rin is
+# exactly 20 and the areas stay near release 1's.
+set rin2_strings 4
+set rin2_units 10               ;# per string, 125 kOhm in all
+set rf2_strings 2
+set rf2_units 100               ;# per string, 2.5 MOhm in all
+set capacitor2_side 47.5        ;# 4.5 pF unit of Cf and Cin
+set cin2_count 5
+set filter2_units 2             ;# in parallel, 25 kOhm per line
+set cfilter2_side 50.0          ;# 2 x 5 pF across the outputs
+
 array set chopper_size {
     chopper_in  {1 2}
     chopper_out {2 4}
@@ -22,6 +34,8 @@ set ports(chopper_in)    {vdd iopin vss iopin ph1 ipin ph2 ipin ip iopin in iopi
 set ports(chopper_out)   $ports(chopper_in)
 set ports(fbnet)         {inp iopin inn iopin sump iopin sumn iopin ampp iopin ampn iopin vss iopin}
 set ports(ripple_filter) {inp ipin inn ipin outp opin outn opin vss iopin}
+set ports(fbnet2)         $ports(fbnet)
+set ports(ripple_filter2) $ports(ripple_filter)
 
 # WRITERS
 proc emit {line} {
@@ -212,3 +226,60 @@ note 840 -440 "pole near 9.9 kHz with the ADC load"
 note 840 -320 "two halves with opposite plates to keep the bottom-plate load equal"
 finish ripple_filter.sch
 symbol ripple_filter
+
+# RELEASE 2 FEEDBACK NETWORK
+begin_schematic fbnet2
+note 0 -540 "Every unit is its own instance so that each has its own mismatch draw"
+note 0 -500 "Rin and Rf are strings of one unit, so Rf/Rin is 20 by construction"
+set x 0
+foreach {side sum source} {p sump inp n sumn inn} {
+    for {set s 1} {$s <= $rin2_strings} {incr s} {
+        note $x -460 "Rin string $s of $rin2_strings, 500 kOhm"
+        chain rin_$side$s $x -400 $source $sum $rin2_units
+        incr x 120
+    }
+}
+
+incr x 120
+foreach {side sum output} {p sump ampn n sumn ampp} {
+    for {set s 1} {$s <= $rf2_strings} {incr s} {
+        note $x -460 "Rf into $sum, string $s of $rf2_strings, 5 MOhm"
+        chain rf_$side$s $x -400 $output $sum $rf2_units
+        incr x [expr {120 * (($rf2_units + 39) / 40) + 120}]
+    }
+}
+note [expr {$x - 1400}] -500 "Rf strings of $rf2_units series units, so that their poly capacitance is simulated as distributed"
+
+# Cf is the band limit for a sampling ADC, so Cin is held well under 20 Cf.
+set y -400
+foreach {side sum output source} {p sump ampn inp n sumn ampp inn} {
+    capacitor Cf_$side $x $y $sum $output $capacitor2_side
+    note [expr {$x + 40}] [expr {$y - 40}] "Cf with Rf puts the signal and noise-gain pole near 20 kHz, so an 80 kS/s sampler folds little noise"
+    incr y 120
+    for {set k 1} {$k <= $cin2_count} {incr k} {
+        capacitor Cin_${side}_$k $x $y $sum $source $capacitor2_side
+        incr y 120
+    }
+    note [expr {$x + 40}] [expr {$y - 80}] "Cin of $cin2_count Cf units keeps the feedback factor near 1/7 above the pole, which the driver's Miller capacitor is sized on"
+    incr y 160
+}
+finish fbnet2.sch
+symbol fbnet2
+
+# RELEASE 2 RIPPLE FILTER
+begin_schematic ripple_filter2
+note 0 -460 "filter lines, units in parallel"
+set x 0
+foreach {side source output} {p inp outp n inn outn} {
+    for {set k 1} {$k <= $filter2_units} {incr k} {
+        resistor Rfilter_${side}_$k $x -400 $source $output
+        incr x 120
+    }
+}
+note 0 -320 "25 kOhm a line keeps a 2 pF sampler at 80 kS/s within 0.5% of the continuous gain"
+capacitor Cfilter_p $x -400 outp outn $cfilter2_side
+capacitor Cfilter_n $x -280 outn outp $cfilter2_side
+note [expr {$x + 40}] -440 "10 pF across isolates the driver from the sampler's kick and settles in well under a track phase"
+note [expr {$x + 40}] -320 "two halves with opposite plates to keep the bottom-plate load equal"
+finish ripple_filter2.sch
+symbol ripple_filter2

@@ -369,6 +369,41 @@ check_figures noise_split_no_plot [list $measure noise_split --log [noise_case n
 check_figures noise_split_integrated [list $measure noise_split --log [noise_case noise_split_integrated $log $integrated]] FAIL 0
 check_figures noise_split_no_1k [list $measure noise_split --log [noise_case noise_split_no_1k $log $no_1k]] FAIL 0
 
+# SAMPLED NOISE AND SAMPLING ADC CASES
+# Spectra in tests/cases/noise_sampled: white 2 uV/rtHz over 40 kHz, a pole at
+# 20 kHz (a power of 4e-12 * 2e4 * (atan(500) - atan(5e-4)) V^2, with the gain
+# halved above 1 kHz so that only the low end refers it) and 1/f (1e-9 * ln(1e5) V^2).
+foreach {name expected tolerance} {
+    flat          {noise_sampled_nv 100 noise_output_uv 400 noise_sampled_gain 20} 1e-6
+    pole          {noise_sampled_nv 88.552 noise_output_uv 354.21 noise_sampled_gain 20} 0.5
+    flicker       {noise_sampled_nv 26.8246 noise_output_uv 107.298 noise_sampled_gain 20} 1e-3
+    below_nyquist FAIL 0
+    uncovered     FAIL 0
+    garbled       FAIL 0
+    no_record     FAIL 0
+} {
+    check_figures noise_sampled_$name \
+        [list $measure noise_sampled --log [file join $cases noise_sampled $name run.log]] $expected $tolerance
+}
+check_figures noise_sampled_no_spectrum [list $measure noise_sampled --log [file join $cases offset_known.log]] FAIL 0
+
+# The references at the samples' instants average +-0.4995 V, so the
+# continuous gain is 19.98 and not the 20 of the chop-period averages.
+foreach {name log expected} {
+    sampling_known         sampling_known.log         {adc_gain_continuous 19.98 adc_gain_sampled 19.9 adc_gain_shift_pct 0.4004 adc_sample_error_mv 6}
+    sampling_reversed      sampling_reversed.log      {adc_gain_continuous 19.98 adc_gain_sampled 19.9 adc_gain_shift_pct 0.4004 adc_sample_error_mv 6}
+    sampling_worst_other   sampling_worst_other.log   {adc_gain_shift_pct 0.4004 adc_sample_error_mv 7}
+    sampling_inverted      sampling_inverted.log      {adc_gain_sampled -19.9 adc_gain_shift_pct 199.6 adc_sample_error_mv 1006}
+    sampling_no_reference  sampling_no_reference.log  FAIL
+    sampling_no_mean       sampling_no_mean.log       FAIL
+    sampling_bad_mark      sampling_bad_mark.log      FAIL
+    sampling_unknown_level sampling_unknown_level.log FAIL
+    sampling_garbled       sampling_garbled.log       FAIL
+    sampling_one_level     sampling_one_level.log     FAIL
+} {
+    check_figures $name [list $measure sampling --log [file join $cases $log]] $expected 1e-6
+}
+
 # PROBE ARITHMETIC
 # The stability bench's Tian probe arithmetic on a loop whose gain is known exactly.
 set work [file join [pwd] build tests]
