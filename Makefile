@@ -1,14 +1,15 @@
 # TWIBA build, sign-off and tests
 
 CELLS := fbnet chopper_in ota chopper_out cmfb bias ripple_filter
+RELEASE2_CELLS := bias2 fbnet2 driver rrl ripple_filter2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := $(basename $(notdir $(wildcard benches/*.sp)))
+BENCHES := $(patsubst benches/%.sp,%,$(wildcard benches/*.sp benches/release2/*.sp))
 CORNER ?= tt
 SIGNOFF_FLAGS ?=
 
-SCHEMATICS := $(foreach cell,$(CELLS),xschem/$(cell).sch)
-WIRELOADS := $(foreach cell,$(CELLS),wireload/$(cell).txt)
-NETLISTS := $(foreach cell,$(CELLS),build/sim/$(cell).spice)
+SCHEMATICS := $(foreach cell,$(CELLS) $(RELEASE2_CELLS),xschem/$(cell).sch)
+WIRELOADS := $(foreach cell,$(CELLS) $(RELEASE2_CELLS),wireload/$(cell).txt)
+NETLISTS := $(foreach cell,$(CELLS) $(RELEASE2_CELLS),build/sim/$(cell).spice)
 LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(LAYOUT_SCRIPTS))
 PICTURES := $(patsubst layout/%.tcl,layout/%.png,$(LAYOUT_SCRIPTS))
@@ -79,7 +80,7 @@ sim: netlists
 	@test -f benches/$(BENCH).sp || { echo "error: unknown bench '$(BENCH)', known: $(BENCHES)"; exit 1; }
 	@config=$$(grep -l 'deck = "benches/$(BENCH).sp"' $(CONFIGS) | head -n 1); \
 	  test -n "$$config" || { echo "error: no configuration in signoff/ runs benches/$(BENCH).sp"; exit 1; }; \
-	  signoff sim $$config $(BENCH) --corner $(CORNER) $(SIM_FLAGS)
+	  signoff sim $$config $(notdir $(BENCH)) --corner $(CORNER) $(SIM_FLAGS)
 
 # CROSSINGS
 # Outside CI. The record is written even when a row fails, and the target fails after it.

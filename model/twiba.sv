@@ -65,11 +65,11 @@ module twiba #(
   real s, a, o, y;
   real input_half, input_half_last;
   real chop_frequency, previous_rise, last_rise;   // ns for the times
-  bit [63:0] random_state;
   int chop;
   bit powered;
-  int warnings;                        // range warnings so far, read by the self-check
-  bit outside [3];                     // supply, input CM, output swing
+
+  localparam string MODEL_NAME = "twiba";   // for the range warnings
+  `include "twiba_common.svh"
 
   // PARAMETER CHECK
   initial begin
@@ -95,61 +95,12 @@ module twiba #(
     outside = '{0, 0, 0};
   end
 
-  // FNV-1a of the instance path
-  function automatic bit [63:0] path_hash(input string path);
-    bit [63:0] hash;
-    hash = 64'hCBF29CE484222325;
-    for (int k = 0; k < path.len(); k++) begin
-      hash ^= 64'(path[k]);
-      hash *= 64'h100000001B3;
-    end
-    return hash;
-  endfunction
-
-  // RANGE WARNINGS
-  // One warning each time a quantity leaves its range, none while it stays out.
-  task automatic range_warning(input int which, input bit now_outside, input string what,
-                               input real value);
-    if (now_outside && !outside[which]) begin
-      warnings++;
-      $display("twiba: warning: %s (%g) at %t", what, value, $realtime);
-    end
-    outside[which] = now_outside;
-  endtask
-
   // CHOP FREQUENCY
   // Taken from the clock, so the chopper conductances follow the bench.
   always @(posedge ph1) begin
     previous_rise <= last_rise;
     last_rise <= $realtime;
   end
-
-  // NOISE SOURCE
-  // xorshift64 and Box-Muller, so Icarus and Verilator draw the same sequence.
-  function real uniform();
-    random_state ^= random_state << 13;
-    random_state ^= random_state >> 7;
-    random_state ^= random_state << 17;
-    return (real'(random_state[63:38]) * 134217728.0 + real'(random_state[37:11]) + 0.5)
-           / 9007199254740992.0;
-  endfunction
-
-  function real gaussian();
-    real first, second;
-    first = uniform();
-    second = uniform();
-    return $sqrt(-2.0 * $ln(first)) * $cos(2.0 * PI * second);
-  endfunction
-
-  // INPUT COMMON MODE
-  // Quadratic through the three block runs, held at the ends of the range.
-  function real at_cm(input real cm, input real low, input real mid, input real high);
-    real x;
-    x = cm < CM_LOW ? CM_LOW : (cm > CM_HIGH ? CM_HIGH : cm);
-    return low * (x - CM_MID) * (x - CM_HIGH) / ((CM_LOW - CM_MID) * (CM_LOW - CM_HIGH))
-         + mid * (x - CM_LOW) * (x - CM_HIGH) / ((CM_MID - CM_LOW) * (CM_MID - CM_HIGH))
-         + high * (x - CM_LOW) * (x - CM_MID) / ((CM_HIGH - CM_LOW) * (CM_HIGH - CM_MID));
-  endfunction
 
   // Conductance of a capacitor that a chopper flips twice a period, between
   // the two lines, less the charge that R_on leaves behind in a half period.
@@ -240,10 +191,8 @@ module twiba #(
     swing_high = vdd - OUT_HEADROOM;
     outp_linear = vocm + CM_OUT_ERROR + o;
     outn_linear = vocm + CM_OUT_ERROR - o;
-    outp = !powered ? vss : (outp_linear < swing_low ? swing_low
-                          : (outp_linear > swing_high ? swing_high : outp_linear));
-    outn = !powered ? vss : (outn_linear < swing_low ? swing_low
-                          : (outn_linear > swing_high ? swing_high : outn_linear));
+    outp = !powered ? vss : clipped(outp_linear, swing_low, swing_high);
+    outn = !powered ? vss : clipped(outn_linear, swing_low, swing_high);
   end
 
   always @(outp or outn)

@@ -27,15 +27,13 @@ module twiba_levels_tb;
     return -12.5e-3;
   endfunction
 
-  always @(*) begin
-    inp = vcm + input_half;
-    inn = vcm - input_half;
-  end
-
+  // The inputs are set in the loop itself, so they sit at vcm from time 0.
   initial begin
-    input_half = 0.0;
     forever begin
-      #10 input_half = level_at($realtime / 1000.0);
+      input_half = level_at($realtime / 1000.0);
+      inp = vcm + input_half;
+      inn = vcm - input_half;
+      #10;
     end
   end
 

@@ -371,8 +371,8 @@ proc measure::impedance {lines} {
 }
 
 # BIAS: records "bias_band: LOW HIGH" and "bias_ramp: INDEX RAMP_END". Each ramp
-# has a file bias_ramp_INDEX beside the log, as ngspice's wrdata writes it:
-# time, first output current, time, second output current.
+# has a file bias_ramp_INDEX beside the log, as ngspice's wrdata writes it: a
+# time and a current for each output, two outputs or more.
 
 proc measure::trace {path} {
     if {![file readable $path]} {
@@ -381,14 +381,18 @@ proc measure::trace {path} {
     set channel [open $path r]
     set rows {}
     set previous ""
+    set width ""
     foreach line [split [read $channel] \n] {
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] == 0} {
             continue
         }
-        if {[llength $words] != 4} {
+        if {$width eq ""} {
+            set width [llength $words]
+        }
+        if {$width < 4 || $width % 2 || [llength $words] != $width} {
             close $channel
-            fail "$path: row '$line' has [llength $words] columns, 4 expected"
+            fail "$path: row '$line' has [llength $words] columns, pairs of time and current expected, the same in every row"
         }
         foreach word $words {
             if {![is_number $word]} {
@@ -396,13 +400,13 @@ proc measure::trace {path} {
                 fail "$path: row '$line' holds '$word', which is no number"
             }
         }
-        lassign $words time first - second
+        set time [lindex $words 0]
         if {$previous ne "" && $time < $previous} {
             close $channel
             fail "$path: time runs backwards at $time"
         }
         set previous $time
-        lappend rows [list $time $first $second]
+        lappend rows [list $time {*}[lmap {- value} $words {set value}]]
     }
     close $channel
     if {[llength $rows] < 10} {
@@ -422,10 +426,10 @@ proc measure::bias {lines directory} {
     foreach record [lsort -real -index 0 $ramps] {
         lassign $record index ramp_end
         set rows [trace [file join $directory bias_ramp_[expr {int($index)}]]]
-        lassign [lindex $rows end] span_end final_first final_second
+        set finals [lassign [lindex $rows end] span_end]
 
         set in_band 1
-        foreach final [list $final_first $final_second] {
+        foreach final $finals {
             if {$final < $low || $final > $high} {
                 puts "bias: ramp [expr {int($index)}] ends at $final A, outside $low to $high A"
                 set in_band 0
@@ -434,13 +438,14 @@ proc measure::bias {lines directory} {
         if {!$in_band} {
             set settle [expr {$span_end - $ramp_end}]
         } else {
-            # The last sample outside 5% of either final current ends the settling.
+            # The last sample outside 5% of any final current ends the settling.
             set last_outside $ramp_end
             foreach row $rows {
-                lassign $row time first second
-                if {abs($first - $final_first) > 0.05 * abs($final_first)
-                        || abs($second - $final_second) > 0.05 * abs($final_second)} {
-                    set last_outside [expr {max($last_outside, $time)}]
+                set currents [lassign $row time]
+                foreach current $currents final $finals {
+                    if {abs($current - $final) > 0.05 * abs($final)} {
+                        set last_outside [expr {max($last_outside, $time)}]
+                    }
                 }
             }
             set settle [expr {$last_outside - $ramp_end}]
@@ -449,7 +454,7 @@ proc measure::bias {lines directory} {
         # against a 500 us limit as a slipped unit prefix.
         set settle_us [expr {max(0, int(ceil(1e6 * $settle - 1e-9)))}]
         print settle_ramp[expr {int($index)}]_us $settle_us
-        print final_ramp[expr {int($index)}]_ua [expr {1e6 * min($final_first, $final_second)}]
+        print final_ramp[expr {int($index)}]_ua [expr {1e6 * [tcl::mathfunc::min {*}$finals]}]
         set worst [expr {max($worst, $settle_us)}]
     }
     print settle_us $worst

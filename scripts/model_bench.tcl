@@ -94,17 +94,10 @@ proc model::halves {lines} {
     return [list $mean $worst]
 }
 
-proc model::parameters {lines} {
-    set noise [measure::records $lines model_noise: 1]
-    if {[llength $noise] != 1} {
-        fail "one 'model_noise:' record needed"
-    }
-    lassign [halves $lines] network mismatch
-    dict with network {}
-
-    # one record of each OTA kind at each of three input CMs
-    set kinds {model_ota_op: {v_amp v_sum v_ota cm_out} model_ota_gm: {gm gm_pole}
-               model_ota_out: {g_o c_o r_on_out} model_ota_in: {g_in c_i r_on_in}}
+# Columns of the records of each tag, one record a tag at each of three input
+# CMs, sorted by CM into the caller's array; returns the three CMs.
+proc model::cm_columns {lines kinds column_name} {
+    upvar $column_name column
     set cms {}
     foreach {tag names} $kinds {
         set found [lsort -real -index 0 [measure::records $lines $tag [expr {1 + [llength $names]}]]]
@@ -128,6 +121,20 @@ proc model::parameters {lines} {
     if {!($cm_high - $cm_mid > 0.05 && $cm_mid - $cm_low > 0.05)} {
         fail "input CMs $cms are not three apart"
     }
+    return $cms
+}
+
+proc model::parameters {lines} {
+    set noise [measure::records $lines model_noise: 1]
+    if {[llength $noise] != 1} {
+        fail "one 'model_noise:' record needed"
+    }
+    lassign [halves $lines] network mismatch
+    dict with network {}
+
+    # one record of each OTA kind at each of three input CMs
+    set cms [cm_columns $lines {model_ota_op: {v_amp v_sum v_ota cm_out} model_ota_gm: {gm gm_pole}
+        model_ota_out: {g_o c_o r_on_out} model_ota_in: {g_in c_i r_on_in}} column]
     foreach name {gm gm_pole g_o c_o c_i r_on_in r_on_out} {
         foreach value $column($name) {
             if {$value <= 0} {
@@ -211,6 +218,23 @@ proc model::ngspice {directory deck log} {
     return $lines
 }
 
+# The in-band noise density of the noise bench's deck, as a model_noise: record.
+proc model::noise_record {directory template} {
+    variable root
+    file mkdir [file join $directory noise]
+    deck $template [file join $directory noise noise.sp]
+    ngspice [file join $directory noise] noise.sp run.log
+    set noise [run $directory noise.log [list tclsh [file join $root scripts measure.tcl] \
+        noise_split --log [file join $directory noise run.log]]]
+    set records {}
+    foreach line $noise {
+        if {[regexp {^noise_in_band_nv = (\S+)$} $line -> density]} {
+            lappend records "model_noise: $density"
+        }
+    }
+    return $records
+}
+
 proc model::command {} {
     variable root
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VCM} {
@@ -226,16 +250,7 @@ proc model::command {} {
     deck benches/model/blocks.sp [file join $directory blocks.sp]
     set lines [ngspice $directory blocks.sp blocks.log]
 
-    file mkdir [file join $directory noise]
-    deck benches/noise.sp [file join $directory noise noise.sp]
-    ngspice [file join $directory noise] noise.sp run.log
-    set noise [run $directory noise.log [list tclsh [file join $root scripts measure.tcl] \
-        noise_split --log [file join $directory noise run.log]]]
-    foreach line $noise {
-        if {[regexp {^noise_in_band_nv = (\S+)$} $line -> density]} {
-            lappend lines "model_noise: $density"
-        }
-    }
+    lappend lines {*}[noise_record $directory benches/noise.sp]
 
     lassign [parameters $lines] list mismatch
     write_text [file join $directory parameters.svh] [header $list $vdd $vcm]
@@ -243,16 +258,23 @@ proc model::command {} {
         puts [format "parameter %-13s %.6g" $name $value]
     }
 
+    agreement $directory twiba.sv twiba_levels_tb.sv benches/model/closed_loop.sp $mismatch
+}
+
+# The model at the levels of its bench, the transistors at the same levels, and
+# the gains of both. The parameters are in parameters.svh in the directory.
+proc model::agreement {directory model_file levels_bench closed_loop mismatch} {
+    variable root
+
     # MODEL
     set model [file join $root model]
-    run $directory iverilog.log [list iverilog -g2012 -o [file join $directory levels.vvp] \
-        [file join $directory parameters.svh] [file join $model twiba.sv] \
-        [file join $model twiba_chop_clock.sv] [file join $model twiba_levels_tb.sv]]
-    set model_lines [run $directory model.log [list vvp -n [file join $directory levels.vvp]]]
-    set model_gain [gain $model_lines]
+    run $directory iverilog.log [list iverilog -g2012 -I $model -o [file join $directory levels.vvp] \
+        [file join $directory parameters.svh] [file join $model $model_file] \
+        [file join $model twiba_chop_clock.sv] [file join $model $levels_bench]]
+    set model_gain [gain [run $directory model.log [list vvp -n [file join $directory levels.vvp]]]]
 
     # TRANSISTORS
-    deck benches/model/closed_loop.sp [file join $directory closed_loop.sp]
+    deck $closed_loop [file join $directory closed_loop.sp]
     set transistor_gain [gain [ngspice $directory closed_loop.sp closed_loop.log]]
 
     puts [format "half_mismatch_pct = %.4g" $mismatch]
@@ -291,7 +313,10 @@ proc model::main {arguments} {
     }
 }
 
-if {[catch {model::main $argv} message]} {
-    puts stderr "model_bench: $message"
-    exit 1
+# The release-2 bench sources this file for its procedures.
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {model::main $argv} message]} {
+        puts stderr "model_bench: $message"
+        exit 1
+    }
 }

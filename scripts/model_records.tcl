@@ -179,7 +179,7 @@ proc records::make_records {cores} {
             continue
         }
         set build [list verilator --binary --timing -Wno-fatal -O2 --top-module twiba_record_tb \
-            --Mdir [file join $folder verilator] -o record $parameters \
+            -I[file join $root model] --Mdir [file join $folder verilator] -o record $parameters \
             [file join $root model twiba.sv] [file join $root model twiba_chop_clock.sv] \
             [file join $root model twiba_record_tb.sv]]
         if {[catch {exec {*}$build > [file join $folder verilator.log] 2>@1}]} {

@@ -71,6 +71,54 @@ dict for {name value} $saved {
     set ::env($name) $value
 }
 
+# RELEASE-2 PARAMETER CASES
+# The known log gives Rin 125 kOhm, Miller capacitors of 10 and 10.1 pF on the
+# two sides (0.995% apart), the driver's input at 9.2 - 9 = 0.2 pF, ampp at
+# 3.5 + 0.05 + 0.15 = 3.7 pF, an RRL gain of -3e-8 / 0.15 = -2e-7 S, and the
+# offsets at 0.8 V of 1e-7 * 0.01 / 1.4e-4 + 0.0005 = 0.5071429 mV (stage 1)
+# and -(1.75e-7 * 0.02 + 0.019 / 2.5e6) / 3.5e-5 + 0.0001 = -0.2171429 mV.
+set model2_bench [file join $root scripts model2_bench.tcl]
+set blocks2 [read_text [file join $model_cases blocks2_known.log]]
+set known2 {r_in 125000 c_in 2.2e-11 r_f 2.5e6 c_sum 4.2e-12 c_amp 3.7e-12 r_filter 25000
+            cm_low 0.5 cm_high 1.1 gm_low 1.6e-4 gm_mid 1.4e-4 gm_high 1.2e-4 g_o 1e-7 c_o 2.2e-13
+            gm2 3.5e-5 g_o2 1.75e-7 c_d 2e-13 c_m 1.005e-11 r_z 56000 rrl_gain -2e-7
+            v_os 5.071429e-4 v_os2 -2.171429e-4 cm_out_error 0.002 noise_density 1.5e-7
+            half_mismatch_pct 0.995025}
+proc model2_parameters {log} {
+    global model2_bench model_work
+    return [list $model2_bench parameters $log [file join $model_work parameters2.svh] 1.8 0.8]
+}
+check_figures model2_parameters_known [model2_parameters [file join $model_cases blocks2_known.log]] \
+    $known2 1e-15
+check_figures model2_parameters_rrl_swapped [model2_parameters [model_log rrl_swapped \
+    [string map {"0.05 0.2" "0.2 0.05"} $blocks2]]] {rrl_gain 2e-7} 1e-15
+check_figures model2_parameters_halves_swapped [model2_parameters [model_log halves2_swapped \
+    [string map {model2_miller_p: model2_miller_n: model2_miller_n: model2_miller_p:} $blocks2]]] \
+    {c_m 1.005e-11 half_mismatch_pct 0.995025} 1e-15
+check_figures model2_parameters_no_rrl [model2_parameters [model_log no_rrl \
+    [regsub -line {^model2_rrl:.*$} $blocks2 ""]]] FAIL 0
+check_figures model2_parameters_flat_rrl [model2_parameters [model_log flat_rrl \
+    [string map {"0.05 0.2" "0.2 0.2"} $blocks2]]] FAIL 0
+check_figures model2_parameters_garbled [model2_parameters [model_log garbled2 \
+    [string map {"3.5e-05 9.2e-12" "3.5e-05 9.2f-12"} $blocks2]]] FAIL 0
+check_figures model2_parameters_no_miller_n [model2_parameters [model_log no_miller_n \
+    [regsub -line {^model2_miller_n:.*$} $blocks2 ""]]] FAIL 0
+check_figures model2_parameters_two_cms [model2_parameters [model_log two_cms2 \
+    [regsub -line {^model2_gm: 1\.1 .*$} $blocks2 ""]]] FAIL 0
+check_figures model2_parameters_driver_input [model2_parameters [model_log driver_input \
+    [string map {"3.5e-05 9.2e-12" "3.5e-05 8.8e-12"} $blocks2]]] FAIL 0
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {[info exists ::env($name)]} {
+        unset ::env($name)
+    }
+}
+lassign [run_script [list $model2_bench]] status output
+report model2_command_outside_signoff [expr {$status != 0}] "exit $status without SIGNOFF_DIR: $output"
+dict for {name value} $saved {
+    set ::env($name) $value
+}
+
 # RECORD CASES
 # A 60 ms record: the quiet copy is a 20 kHz square of +-1 mV on 0.2 mV, the
 # loaded copy adds 0.4 V for 20 mV in (gain 20, offset 10 uV), and the noisy
@@ -116,16 +164,21 @@ check_figures model_record_missing [list $model_records summary [file join $mode
 # SELF-CHECK
 # The model's own bench in Icarus and in Verilator, and in Icarus once more on
 # a copy of the model with a planted bug, where it must fail.
-proc model_check {name directory model expect_pass simulator} {
+proc model_check {name directory model expect_pass simulator
+                  {top twiba_check_tb} {bench_files {twiba_check_tb.sv twiba_chop_clock.sv}}} {
     global root
     file delete -force $directory
     file mkdir $directory
-    set bench [list [file join $root model twiba_check_tb.sv] [file join $root model twiba_chop_clock.sv]]
+    set bench {}
+    foreach file $bench_files {
+        lappend bench [file join $root model $file]
+    }
+    set include [file join $root model]
     if {$simulator eq "icarus"} {
-        set build [list iverilog -g2012 -o [file join $directory check.vvp] $model {*}$bench]
+        set build [list iverilog -g2012 -I $include -o [file join $directory check.vvp] $model {*}$bench]
         set run [list vvp -n [file join $directory check.vvp]]
     } else {
-        set build [list verilator --binary --timing -Wno-fatal --top-module twiba_check_tb \
+        set build [list verilator --binary --timing -Wno-fatal --top-module $top -I$include \
             --Mdir $directory -o check $model {*}$bench]
         set run [list [file join $directory check]]
     }
@@ -134,7 +187,7 @@ proc model_check {name directory model expect_pass simulator} {
         return
     }
     set status [catch {exec {*}$run 2>@1} output]
-    set passed [expr {!$status && [string match "*twiba_check_tb: all passed*" $output]}]
+    set passed [expr {!$status && [string match "*$top: all passed*" $output]}]
     if {$expect_pass} {
         report $name $passed "the self-check failed in $simulator: $output"
     } else {
@@ -157,4 +210,22 @@ if {[catch {exec patch -s -p1 -d $planted -i [file join $model_cases chopper_con
 } else {
     model_check model_self_check_planted [file join $model_work planted_icarus] \
         [file join $planted model twiba.sv] 0 icarus
+}
+
+# The release-2 model's own bench, and a planted bug in Verilator, which is
+# the faster of the two on this bench.
+model_check model2_self_check_icarus [file join $model_work icarus2] \
+    [file join $root model twiba2.sv] 1 icarus twiba2_check_tb twiba2_check_tb.sv
+model_check model2_self_check_verilator [file join $model_work verilator2] \
+    [file join $root model twiba2.sv] 1 verilator twiba2_check_tb twiba2_check_tb.sv
+
+set planted2 [file join $model_work planted2]
+file delete -force $planted2
+file mkdir [file join $planted2 model]
+file copy [file join $root model twiba2.sv] [file join $planted2 model twiba2.sv]
+if {[catch {exec patch -s -p1 -d $planted2 -i [file join $model_cases rrl_demodulation_dropped.patch] 2>@1} output]} {
+    report model2_self_check_planted 0 "the planted bug does not apply: $output"
+} else {
+    model_check model2_self_check_planted [file join $model_work planted2_verilator] \
+        [file join $planted2 model twiba2.sv] 0 verilator twiba2_check_tb twiba2_check_tb.sv
 }

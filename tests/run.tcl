@@ -249,6 +249,23 @@ check_figures bias_dead [list $measure bias --log [bias_case bias_dead $records 
     {settle_us 590} 0.01
 check_figures bias_sign [list $measure bias --log [bias_case bias_sign $records [list 1 [settling_rows 1e-5 5e-6 1e-6 1e-6 -1]]]] \
     {settle_us 590} 0.01
+# Four outputs, the third the slow one, as the release-2 bias cell has.
+proc four_currents {ramp_end tau_slow} {
+    set rows ""
+    foreach a [split [string trim [settling_rows $ramp_end 1e-7 1e-6 0.4e-6]] \n] \
+            b [split [string trim [settling_rows $ramp_end $tau_slow 0.3e-6 0.5e-6]] \n] {
+        append rows "$a $b\n"
+    }
+    return $rows
+}
+set records "bias_band: 2e-07 2e-06\nbias_ramp: 1 1e-05\n"
+check_figures bias_four_outputs [list $measure bias --log [bias_case bias_four $records [list 1 [four_currents 1e-5 5e-6]]]] \
+    {settle_us 14 final_ramp1_ua 0.3} 0.01
+check_figures bias_four_outputs_one_dead [list $measure bias --log [bias_case bias_four_dead $records \
+    [list 1 [string map {" 3.0000000000e-07 " " 1.0000000000e-07 "} [four_currents 1e-5 5e-6]]]]] \
+    {settle_us 590} 0.01
+check_figures bias_odd_columns [list $measure bias --log [bias_case bias_odd $records \
+    [list 1 [regsub -all -line {\s\S+$} [four_currents 1e-5 5e-6] ""]]]] FAIL 0
 check_figures bias_missing_trace [list $measure bias --log [bias_case bias_missing $records {}]] FAIL 0
 check_figures bias_garbled_trace [list $measure bias --log [bias_case bias_garbled $records [list 1 "0 1e-6 0\n"]]] FAIL 0
 
