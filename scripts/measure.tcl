@@ -2,7 +2,8 @@
 # Figures from the lines that a bench deck echoes into its run log.
 #
 # Usage: tclsh scripts/measure.tcl KIND ... [--log LOG]
-# KIND is transfer, tone, offset, settle, loop, impedance, bias or noise_split.
+# KIND is transfer, tone, offset, settle, recovery, envelope, loop, impedance,
+# bias, noise_split, noise_sampled or sampling.
 # LOG defaults to $SIGNOFF_DIR/run.log.
 # Every figure is printed as "name = value". A missing, short or garbled record
 # is an error (exit 1), never a zero.
@@ -220,30 +221,88 @@ proc measure::settle {lines} {
     require $windows window: 4
     lassign [lindex $ramps 0] ramp_start ramp_end
     lassign [lindex $expects 0] expected tolerance
+    print settle_us [settled_after $windows $ramp_start $expected $tolerance settle]
+}
 
+# Microseconds from the start time until the last chop-period average outside
+# 1% of the final one, where the final one is the last window's. A final value
+# off its expected value, or one not reached before the last windows, gives the
+# whole span.
+proc measure::settled_after {windows start expected tolerance name} {
     set windows [lsort -real -index 0 $windows]
     set final [lindex $windows end 2]
     set span_end [lindex $windows end 1]
     if {abs($final - $expected) > $tolerance * abs($expected)} {
-        puts "settle: final value $final is not within [expr {100 * $tolerance}]% of $expected"
-        print settle_us [expr {1e6 * ($span_end - $ramp_start)}]
-        return
+        puts "$name: final value $final is not within [expr {100 * $tolerance}]% of $expected"
+        return [expr {1e6 * ($span_end - $start)}]
     }
-
-    # The last window outside 1% of the final value ends the settling time.
-    set settled_at $ramp_start
+    set settled_at $start
     foreach record $windows {
-        lassign $record start end average
+        lassign $record window_start end average
         if {abs($average - $final) > 0.01 * abs($final)} {
             set settled_at $end
         }
     }
     if {$settled_at >= [lindex $windows end-1 1]} {
-        puts "settle: the output has not settled before the last windows"
-        print settle_us [expr {1e6 * ($span_end - $ramp_start)}]
-        return
+        puts "$name: the output has not settled before the last windows"
+        return [expr {1e6 * ($span_end - $start)}]
     }
-    print settle_us [expr {1e6 * max($settled_at - $ramp_start, 0.0)}]
+    return [expr {1e6 * max($settled_at - $start, 0.0)}]
+}
+
+# RECOVERY: records "surge: INDEX END", "expect: VALUE TOLERANCE" and
+# "window: INDEX START END AVERAGE", the chop-period averages after each surge.
+
+proc measure::recovery {lines} {
+    set surges [records $lines surge: 2]
+    set expects [records $lines expect: 2]
+    set windows [records $lines window: 4]
+    require $surges surge: 1
+    require $expects expect: 1
+    lassign [lindex $expects 0] expected tolerance
+    set worst ""
+    foreach surge [lsort -real -index 0 $surges] {
+        lassign $surge index end
+        set own {}
+        foreach record $windows {
+            if {[lindex $record 0] == $index} {
+                lappend own [lrange $record 1 3]
+            }
+        }
+        if {[llength $own] < 6} {
+            fail "surge [expr {int($index)}] has [llength $own] windows, 6 or more needed"
+        }
+        set recovery [settled_after $own $end $expected $tolerance recovery]
+        print recovery_[expr {int($index)}]_us $recovery
+        if {$worst eq "" || $recovery > $worst} {
+            set worst $recovery
+        }
+    }
+    print surge_recovery_us $worst
+}
+
+# ENVELOPE: records "envelope: PERIOD VALUE", the ph1 half-period average less
+# the ph2 one for each chop period after a step of offset. The envelope must
+# fall from its first value to zero without crossing zero and without rising
+# above its first value; the larger excursion past either bound is the
+# overshoot, as a share of the first value.
+
+proc measure::envelope {lines} {
+    set periods [lsort -real -index 0 [records $lines envelope: 2]]
+    require $periods envelope: 10
+    set initial [lindex $periods 0 1]
+    if {abs($initial) < 1e-3} {
+        fail "the envelope starts at [expr {1e3 * $initial}] mV, so no step of offset reached the output"
+    }
+    set direction [expr {$initial > 0 ? 1.0 : -1.0}]
+    set overshoot 0.0
+    foreach period $periods {
+        set share [expr {$direction * [lindex $period 1] / abs($initial)}]
+        set overshoot [expr {max($overshoot, -$share, $share - 1.0)}]
+    }
+    print rrl_overshoot_pct [expr {100.0 * $overshoot}]
+    print rrl_initial_mv [expr {1e3 * abs($initial)}]
+    print rrl_final_mv [expr {1e3 * abs([lindex $periods end 1])}]
 }
 
 # LOOP: records "loop: NAME FREQ GAIN_DB PHASE_DEG" of a loop gain from a probe
@@ -856,10 +915,10 @@ proc measure::main {arguments} {
         set arguments [lassign $arguments word]
         if {$word eq "--log"} {
             set arguments [lassign $arguments log]
-        } elseif {$word in {transfer tone offset settle loop impedance bias noise_split noise_sampled sampling}} {
+        } elseif {$word in {transfer tone offset settle recovery envelope loop impedance bias noise_split noise_sampled sampling}} {
             lappend kinds $word
         } else {
-            fail "unknown kind '$word' (transfer, tone, offset, settle, loop, impedance, bias, noise_split, noise_sampled or sampling)"
+            fail "unknown kind '$word' (transfer, tone, offset, settle, recovery, envelope, loop, impedance, bias, noise_split, noise_sampled or sampling)"
         }
     }
     if {[llength $kinds] == 0} {

@@ -189,6 +189,70 @@ check_figures impedance_resonance [list $measure impedance --log $log] \
     {pm_node_p_deg 51.83 pm_node_q_deg 69.86 pm_inner_deg 51.83} 1.0
 check_figures impedance_no_records [list $measure impedance --log [write_log impedance_empty "loop: x 1 1 1\n"]] FAIL 0
 
+# RECOVERY CASES
+# Two surges end at 800 us and 2.1 ms. After the first the averages come back as
+# 0.4 - 0.1 exp(-t/50 us): the last window outside 1% (4 mV) ends 150 us after
+# the surge. The second comes back from above with a 100 us time constant, so
+# 300 us. A final value off 0.4 V by more than 5%, a missing expectation, a
+# surge with too few windows and a garbled window must fail.
+proc recovery_log {first_tau second_tau {final 0.4} {windows 20}} {
+    set text "expect: 0.4 0.05\n"
+    foreach index {0 1} end {800e-6 2.1e-3} tau [list $first_tau $second_tau] sign {-1 1} {
+        append text "surge: $index $end\n"
+        for {set k 0} {$k < $windows} {incr k} {
+            set start [expr {$end + $k * 50e-6}]
+            set average [expr {$final + $sign * 0.1 * exp(-($start + 50e-6 - $end) / $tau)}]
+            append text [format "window: %d %.9g %.9g %.9g\n" $index $start [expr {$start + 50e-6}] $average]
+        }
+    }
+    return $text
+}
+check_figures recovery_known [list $measure recovery --log [write_log recovery_known [recovery_log 50e-6 100e-6]]] \
+    {recovery_0_us 150 recovery_1_us 300 surge_recovery_us 300} 0.01
+check_figures recovery_first_slower [list $measure recovery --log [write_log recovery_first_slower [recovery_log 100e-6 50e-6]]] \
+    {recovery_0_us 300 recovery_1_us 150 surge_recovery_us 300} 0.01
+check_figures recovery_reversed [list $measure recovery --log [write_log recovery_reversed \
+    [join [lreverse [split [string trim [recovery_log 50e-6 100e-6]] \n]] \n]]] {surge_recovery_us 300} 0.01
+check_figures recovery_wrong_final [list $measure recovery --log [write_log recovery_wrong_final [recovery_log 50e-6 100e-6 0.3]]] \
+    {surge_recovery_us 1000} 0.01
+check_figures recovery_no_expect [list $measure recovery --log [write_log recovery_no_expect \
+    [regsub -line {^expect:.*$} [recovery_log 50e-6 100e-6] ""]]] FAIL 0
+check_figures recovery_few_windows [list $measure recovery --log [write_log recovery_few_windows [recovery_log 50e-6 100e-6 0.4 5]]] FAIL 0
+check_figures recovery_garbled [list $measure recovery --log [write_log recovery_garbled \
+    [string map {"window: 1 0.0021 " "window: 1 0.00x21 "} [recovery_log 50e-6 100e-6]]]] FAIL 0
+
+# ENVELOPE CASES
+# An envelope of 60 mV that decays by 0.9 a period has no overshoot; one that
+# dips to -6 mV has 10%; one that first rises to 66 mV has 10%; the same with
+# the sign of every period swapped gives the same. Too few periods, a first
+# value under 1 mV and a garbled value must fail.
+proc envelope_log {initial {dip 0} {rise 0} {periods 40}} {
+    set text ""
+    for {set k 0} {$k < $periods} {incr k} {
+        set value [expr {$initial * 0.9 ** $k}]
+        if {$k == 20} {
+            set value [expr {$value - $dip * $initial}]
+        }
+        if {$k == 2} {
+            set value [expr {$value + $rise * $initial}]
+        }
+        append text [format "envelope: %d %.9g\n" $k $value]
+    }
+    return $text
+}
+check_figures envelope_decay [list $measure envelope --log [write_log envelope_decay [envelope_log 0.06]]] \
+    {rrl_overshoot_pct 0 rrl_initial_mv 60 rrl_final_mv 0.985392} 1e-3
+check_figures envelope_dip [list $measure envelope --log [write_log envelope_dip [envelope_log 0.06 [expr {0.1 + 0.9 ** 20}]]]] \
+    {rrl_overshoot_pct 10} 1e-3
+check_figures envelope_rise [list $measure envelope --log [write_log envelope_rise [envelope_log 0.06 0 [expr {1.1 - 0.81}]]]] \
+    {rrl_overshoot_pct 10} 1e-3
+check_figures envelope_negative [list $measure envelope --log [write_log envelope_negative \
+    [envelope_log -0.06 [expr {0.1 + 0.9 ** 20}]]]] {rrl_overshoot_pct 10 rrl_initial_mv 60} 1e-3
+check_figures envelope_few [list $measure envelope --log [write_log envelope_few [envelope_log 0.06 0 0 5]]] FAIL 0
+check_figures envelope_no_step [list $measure envelope --log [write_log envelope_no_step [envelope_log 0.0005]]] FAIL 0
+check_figures envelope_garbled [list $measure envelope --log [write_log envelope_garbled \
+    [string map {"envelope: 3 " "envelope: 3 q"} [envelope_log 0.06]]]] FAIL 0
+
 # BIAS START-UP CASES
 # Traces as ngspice's wrdata writes them, beside a log of records.
 

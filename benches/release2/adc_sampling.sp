@@ -4,21 +4,22 @@
 
 .param rate = 80.4k
 .param cs = 2p
-.param step_at = 496.04u
+.param step_at = 3846.04u
 
 * SUPPLY
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 1
 
 * HOLD
-* hold is released at 100 us from a balanced start. Once the ripple-reduction
-* loop is in, the step and the end must move out by a few of its time constants.
+* hold is released at 100 us from a balanced start, and the samples are judged
+* from 3.5 ms, about five of the ripple-reduction loop's time constants later.
 vhold hold_source 0 PWL(0 {vdd} 100u {vdd} 100.1u 0)
 rhold hold_source hold 1k
 
 * SHUNT SENSE LINES
 * +25 mV, then a full-scale step to -25 mV, half on each line. The step falls
-* 46.04 us into a chop period, a phase drawn once with Tcl's srand(7).
+* 46.04 us into a chop period, a phase drawn once with Tcl's srand(7), once the
+* ripple-reduction loop has settled.
 vcm cm 0 {vcm}
 vhalf_p inp_source cm PWL(0 12.5m {step_at} 12.5m {step_at + 0.2u} -12.5m)
 vhalf_n cm inn_source PWL(0 12.5m {step_at} 12.5m {step_at + 0.2u} -12.5m)
@@ -54,10 +55,10 @@ save v(inp) v(inn) v(outp) v(outn) v(sample_p) v(sample_n)
 
 * WINDOWS
 * Each level's window is its last four whole chop periods. Samples are judged
-* from 100 us after the hold is released to the step, and from one chop period
+* from 3.4 ms after the hold is released to the step, and from one chop period
 * after the step to the end; those inside a level's window also make up its mean.
 let chop = 50u
-let stop_time = 900u
+let stop_time = 4250u
 let hold_line = @vhold[pwl]
 let input_line = @vhalf_p[pwl]
 let step_at = input_line[2]
@@ -65,7 +66,7 @@ let stop0 = floor(step_at/chop)*chop
 let start0 = stop0 - 4*chop
 let stop1 = stop_time
 let start1 = stop1 - 4*chop
-let judged0 = hold_line[2] + 100u
+let judged0 = hold_line[2] + 3.4m
 let judged1 = step_at + chop
 let track = @vtrack[pulse]
 let period = track[6]

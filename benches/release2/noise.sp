@@ -40,17 +40,17 @@ echo "noise_temperature: $temp"
 * NETWORK AND OTA INPUT CAPACITANCE
 * Rin and Rf from the line current at 1 Hz, where Cin and Cf carry almost none
 * of it and the OTA input takes almost none. The OTA input capacitance from the
-* admittance behind each 0 V source at 20 kHz. ngspice's ac lin 2 gives only
-* the first point, so three are asked for.
+* differential admittance behind the two 0 V sources at 20 kHz, which stays
+* right where the two halves differ. ngspice's ac lin 2 gives only the first
+* point, so three are asked for.
 ac lin 3 1 20k
 let rin_p = 1/real(i(vsense_p)[0]/(v(inp)[0] - v(xdut.sump)[0]))
 let rin_n = 1/real(i(vsense_n)[0]/(v(inn)[0] - v(xdut.sumn)[0]))
 let rf_p = 1/real(i(vsense_p)[0]/(v(xdut.sump)[0] - v(xdut.ampn)[0]))
 let rf_n = 1/real(i(vsense_n)[0]/(v(xdut.sumn)[0] - v(xdut.ampp)[0]))
 echo "noise_network: $&rin_p $&rin_n $&rf_p $&rf_n"
-let cin_p = imag(i(v.xdut.vbulk_p)[2]/v(xdut.ota_inp)[2])/(2*pi*real(frequency[2]))
-let cin_n = imag(i(v.xdut.vbulk_n)[2]/v(xdut.ota_inn)[2])/(2*pi*real(frequency[2]))
-echo "noise_ota_input: $&cin_p $&cin_n"
+let cin = imag((i(v.xdut.vbulk_p)[2] - i(v.xdut.vbulk_n)[2])/(v(xdut.ota_inp)[2] - v(xdut.ota_inn)[2]))/(2*pi*real(frequency[2]))
+echo "noise_ota_input: $&cin $&cin"
 
 * AT 20 KHZ
 * When chopping, stage 1's noise at the chop frequency is what folds to DC. It

@@ -41,31 +41,18 @@ let amplifier = v(ampp) - v(ampn)
 * SIGNED ENVELOPE
 * The ph1 half-period average less the ph2 one, each clear of the edges, for
 * every whole chop period after the step.
-let periods = 59
-let envelope = vector(periods)
 let period = 0
-while period < periods
+while period < 59
   let start = 350u + period*50u
+  let first_start = start + 3u
   let first_end = start + 23u
   let second_start = start + 28u
   let second_end = start + 48u
-  let start = start + 3u
-  meas tran first_half avg amplifier from=$&start to=$&first_end
+  meas tran first_half avg amplifier from=$&first_start to=$&first_end
   meas tran second_half avg amplifier from=$&second_start to=$&second_end
-  let envelope[period] = first_half - second_half
+  let value = first_half - second_half
+  echo "envelope: $&period $&value"
   let period = period + 1
 end
-
-* OVERSHOOT
-* The envelope must fall from its first value to zero without crossing it and
-* without rising above its first value. The larger excursion past either
-* bound is the overshoot, as a share of the first value.
-let initial = envelope[0]
-let direction = initial/abs(initial)
-let normalized = envelope*direction/abs(initial)
-let rrl_overshoot_pct = 100*max(max(-vecmin(normalized), vecmax(normalized) - 1), 0)
-let rrl_initial_mv = 1e3*abs(initial)
-let rrl_final_mv = 1e3*abs(envelope[periods - 1])
-print rrl_initial_mv rrl_final_mv rrl_overshoot_pct
 .endc
 .end
