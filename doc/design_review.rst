@@ -244,4 +244,146 @@ of the ranges. Each case below failed on the first cut as it landed.
      - A bench of the whole amplifier with every cell a schematic, at
        vdd 1.62 and 1.98 V and CM 0.5 and 1.1 V, replaces the alpha bench.
      - ``signoff/operating_point.toml``: ``alpha``, ``ppf_loop``,
-       ``headroom_m1``, ``headroom_mrs``, 20 samples, three corners
+       ``headroom_m1``, ``headroom_mrs``, 20 samples, four corners
+
+Review of release 1 and of the release-2 plan
+---------------------------------------------
+
+Release 1, with the OTA and the input chopper extracted, was run on cases that
+its own benches did not hold, and the release-2 plan was read against its
+figures. Release 2 is built on the schematic in ``signoff/release2.toml`` and
+``signoff/release2_operating_point.toml``, beside release 1, which stays the
+product until release 2 meets every row that release 1 meets. Rows named below
+without a configuration are release 2's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The network loads the single-stage OTA to a loop gain of about 45, so
+       the gain follows Gm and falls 0.65 to 0.84% from CM 0.5 to 1.1 V.
+     - major
+     - A Miller driver after the output chopper, with a DC loop gain of
+       70 dB or more.
+     - ``gain_cm_shift`` and ``loop_gain`` rows
+   * - R23
+     - With res high at 105 C and 1.62 V the in-band noise of release 1
+       reads 207 nV/rtHz.
+     - major
+     - The fourth locked corner ``hot_res_high``, and a network three times
+       lighter (Rin 125 kOhm, Rf 2.5 MOhm) with about 1.2 times the resistor
+       area.
+     - ``noise_in_band`` at four corners in both configurations; release 1's
+       miss is listed in ``signoff/pending``
+   * - R24
+     - Up to 210 mV pp of chop ripple behind 2.5 MOhm; a sampling input of
+       more than 0.05 to 0.17 pF a side moves the gain by 2%.
+     - major
+     - The driver, the ripple-reduction loop and a 25 kOhm filter.
+     - ``ripple``, ``ripple_sine``, ``adc_sampling_load`` and
+       ``adc_sample_error`` rows
+   * - R25
+     - The model's chop clock ran at 50.11 us.
+     - minor
+     - The clock's four waits add up to exactly 50 us, and the self-check
+       measures every period.
+     - model self-check in Icarus and Verilator; ``make model-records``
+   * - R26
+     - Every model instance drew the same noise, and the model accepted any
+       supply, CM and swing without a word.
+     - minor
+     - The seed mixes in the instance's path; warnings for the supply above
+       its range, the input CM outside it and the output at its swing, where
+       it is clipped.
+     - model self-check cases (two instances, three warnings, clipping)
+   * - R27
+     - A 50 mV CM tone at 20 kHz moves the offset by up to about 110 uV at
+       3 sigma, and a tone near 20 kHz beats in the band; the datasheet gave
+       only the worst shift.
+     - major
+     - No circuit change; the datasheet gives the signed offset as mean and
+       3 sigma at both CM ends and four corners, and the beat.
+     - ``make cm-tone`` (``doc/cm_tone.rst``); the ``cm_beat`` run of
+       ``characterization/loads.toml``
+   * - R28
+     - Bulk-source forward bias reaches 385 mV at -40 C, where the row only
+       looks at 105 C.
+     - minor
+     - No design change; the datasheet gives the bias and the current at
+       -40, 27 and 105 C.
+     - junction bench swept in temperature (datasheet, Input junctions)
+   * - R29
+     - A stopped clock is silent: both phases low give about minus the
+       input, ph1 held gives the OTA's raw offset.
+     - major
+     - The datasheet says so; release 2's RRL has ``hold``; the clock-loss
+       flag is planned with the clock generator.
+     - ``stopped_clock`` run of ``characterization/loads.toml``; ``hold`` in
+       every static-clock bench of release 2
+   * - R30
+     - The OTA's unsplit pairs are drawn with opposite current directions and
+       without dummies.
+     - major
+     - Planned for the OTA's redraw: one orientation, ABBA pairs with dummies,
+       a and b alternating outside from row to row.
+     - planned, with the redrawn OTA
+   * - R31
+     - ``layout/ota.tcl`` is a general placement and channel router, and
+       half the OTA lies outside any tap ring.
+     - major
+     - Planned for the OTA's redraw: a hand-placed script in rows, as
+       ``layout/chopper_in.tcl``.
+     - planned, with the redrawn OTA
+   * - R32
+     - Magic's extraction misses most of the input wells' sidewall
+       capacitance; the replicas are not quad-like units.
+     - major
+     - Planned for the OTA's redraw: the kit's n-well diode of each input
+       well added to the simulated netlist, and quad-like replicas.
+     - planned, with the redrawn OTA
+   * - R33
+     - A plain Miller stage with p2 at three times the crossover leaves about
+       40 degrees at fast_hot.
+     - critical
+     - A 12.2 pF Miller capacitor with 56 kOhm of nulling resistance a side,
+       sized on the feedback factor of about 1/7 that the network's band
+       limit leaves above 20 kHz.
+     - ``pm_diff``, ``pm_cm`` and ``pm_cm1`` rows, four corners, both CM
+       ends, with the filter and the ADC load
+   * - R34
+     - An RRL that senses the output voltage turns the signal into a
+       sawtooth of about 47 mV at full scale.
+     - major
+     - Current sensing through 0.1 pF into the integrator's virtual ground,
+       f_u near 245 Hz.
+     - ``ripple_sine`` row; ``adc_sample_error`` row with a full-scale step
+   * - R35
+     - With the choppers static the RRL has no DC feedback and rails.
+     - major
+     - ``hold`` shorts the integrating capacitors and ties the injection's
+       gates; benches with static choppers assert it, and the chopped
+       benches release it at 60 or 100 us and read once the ripple has
+       settled.
+     - ``rrl_settling`` row; every static-clock bench of release 2
+   * - R36
+     - The RRL's injection must cover Gm1 Vos1 with an output resistance of
+       ten times stage 1's, and the power budget is tight.
+     - major
+     - A cascoded injection of +-0.6 uA a side, and stage 1 lowered from
+       17.3 to 11.4 uA at tt.
+     - ``stage1_gain`` row; ``power`` row and the per-block currents of the
+       power bench
+   * - R37
+     - A bare 20 kOhm filter folds about eight times the white noise into an
+       80 kS/s sampler's band.
+     - major
+     - The band limit is taken in the network: Cf across Rf puts a pole
+       near 22 kHz on the signal and the noise gain, and Cin is five Cf, not
+       twenty.
+     - ``noise_sampled`` row

@@ -259,3 +259,56 @@ Common-mode tone at the chop frequency
    mismatch rather than at a layout asymmetry. No cheap change was found,
    so the datasheet gives the figure, and the shunt lines need common-mode
    filtering where such a tone is present.
+
+Model clock and levels
+   The model's chop clock had a fifth wait of 20 ns in its loop, so its
+   period was 50.11 us and the model bench's "whole" chop periods were not
+   whole. The loop now has four waits of exactly 50 us, and the self-check
+   measures every period. The release-1 levels bench set the inputs only
+   when the level changed, so they sat at 0 V until 400 us and the 0 mV level
+   ran at an input CM of 0 V, held at the range's end. The inputs are now set
+   from time 0.
+
+Release 2
+---------
+
+Driver compensated on the wrong feedback factor
+   The first driver (3 pF of Miller capacitance, 40 kOhm of nulling
+   resistance) was sized on a flat scratch network and kept 59 degrees or
+   more there. On the release-2 network, whose Cin is five Cf for the band
+   limit, the feedback factor rises from 1/21 below 20 kHz to about 1/7
+   above, and the margins fell to 22 to 35 degrees with the crossover near
+   300 kHz. The Miller capacitor is now 12.2 pF with 56 kOhm, sized on 1/7.
+
+Driver current following the CM sinks
+   With the driver's sinks on two different CM controls, the driver's current
+   followed the OTA's CM sink current under mismatch, and the differential
+   margin spread by 7 degrees at one sigma. All sinks now hang from the
+   driver's own CM input, and the stage-1 CM diode was made smaller; the
+   spread fell to 4.5 degrees.
+
+Demodulator charge injection in the RRL
+   The first RRL used ``chopper_in`` as its demodulator. Its larger switches'
+   charge-injection mismatch, integrated, left up to 8.1 mV pp of ripple
+   over 20 samples on release 1's loop at tt. Minimum switches of its own
+   brought it to 5.6 mV, and the integrator's own offset then set the worst
+   sample (12.8 mV in release 2). A 160/8 input pair with loads of four
+   long devices in series cut the integrator's offset from 1.12 to 0.31 mV
+   at one sigma, and the ripple row now holds.
+
+Network band limit and the sampler
+   A 2 pF sampler at 80 kS/s behind 25 kOhm moves the mean gain by about
+   R f_s C_s plus what each kick has not recovered by the end of tracking. A
+   filter capacitor big enough to band-limit the noise for the sampler (about
+   400 pF with 15 kOhm) is too big, and 40 to 80 pF failed the gain shift.
+   The band limit is now in the network (Cf across Rf, a pole near 22 kHz),
+   and the filter keeps 10 pF across the outputs.
+
+OTA input capacitance under a one-sided fault
+   The release-2 noise bench first read each OTA input's capacitance from
+   the admittance behind its own 0 V source, with the loop closed. With one
+   Miller capacitor at half its value the two inputs no longer swing in
+   antiphase, one side read -0.57 pF, the noise measurement refused it, and
+   the model bench stopped before it could print the halves' mismatch. The
+   bench now reads the differential admittance of the two sources, which
+   stays right when the halves differ.

@@ -1,4 +1,4 @@
-* TWIBA release 2 stability: differential loop and both CM loops, choppers static, RRL held, real load
+* TWIBA release 2 stability: differential loop, both CM loops and stage 1's inner loops, choppers static, RRL held, real load
 .include $ROOT/benches/lib/fixture.spice
 
 * SUPPLY
@@ -40,6 +40,13 @@ vprobe_cm cmc2_driver cmc2_drive dc 0 ac 0
 iprobe_cm 0 cmc2_drive dc 0 ac 0
 vprobe_cm1 cmc1_ota cmc1_drive dc 0 ac 0
 iprobe_cm1 0 cmc1_drive dc 0 ac 0
+
+* INNER LOOP NODES
+* Driving-point currents into stage 1's FVF shunt nodes (p, q) and FVF mirror inputs (fa, fb).
+iinner_p 0 xota.p dc 0 ac 0
+iinner_q 0 xota.q dc 0 ac 0
+iinner_fa 0 xota.fa dc 0 ac 0
+iinner_fb 0 xota.fb dc 0 ac 0
 
 .control
 set num_threads=1
@@ -91,13 +98,39 @@ let voltage_gain = -ac5.forward_cm1/ac5.return_cm1
 let current_gain = into_forward_cm1/into_return_cm1
 let loop_cm1 = (voltage_gain*current_gain - 1)/(voltage_gain + current_gain + 2)
 
+* INNER LOOPS
+alter @iprobe_cm1[acmag] = 0
+alter @iinner_p[acmag] = 1
+ac dec 20 0.1 100meg
+let impedance_p = v(xota.p)
+alter @iinner_p[acmag] = 0
+alter @iinner_q[acmag] = 1
+ac dec 20 0.1 100meg
+let impedance_q = v(xota.q)
+alter @iinner_q[acmag] = 0
+alter @iinner_fa[acmag] = 1
+ac dec 20 0.1 100meg
+let impedance_fa = v(xota.fa)
+alter @iinner_fa[acmag] = 0
+alter @iinner_fb[acmag] = 1
+ac dec 20 0.1 100meg
+let impedance_fb = v(xota.fb)
+
 * RECORDS
 let dm_db = db(ac2.loop_dm)
 let dm_phase = 180/pi*cph(ac2.loop_dm)
 let cm_db = db(ac4.loop_cm)
 let cm_phase = 180/pi*cph(ac4.loop_cm)
-let cm1_db = db(loop_cm1)
-let cm1_phase = 180/pi*cph(loop_cm1)
+let cm1_db = db(ac6.loop_cm1)
+let cm1_phase = 180/pi*cph(ac6.loop_cm1)
+let p_magnitude = mag(ac7.impedance_p)
+let p_phase = 180/pi*cph(ac7.impedance_p)
+let q_magnitude = mag(ac8.impedance_q)
+let q_phase = 180/pi*cph(ac8.impedance_q)
+let fa_magnitude = mag(ac9.impedance_fa)
+let fa_phase = 180/pi*cph(ac9.impedance_fa)
+let fb_magnitude = mag(impedance_fb)
+let fb_phase = 180/pi*cph(impedance_fb)
 let point = 0
 while point < length(frequency)
   let at_frequency = real(frequency[point])
@@ -110,6 +143,18 @@ while point < length(frequency)
   let at_db = cm1_db[point]
   let at_phase = cm1_phase[point]
   echo "loop: cm1 $&at_frequency $&at_db $&at_phase"
+  let at_magnitude = p_magnitude[point]
+  let at_phase = p_phase[point]
+  echo "impedance: node_p $&at_frequency $&at_magnitude $&at_phase"
+  let at_magnitude = q_magnitude[point]
+  let at_phase = q_phase[point]
+  echo "impedance: node_q $&at_frequency $&at_magnitude $&at_phase"
+  let at_magnitude = fa_magnitude[point]
+  let at_phase = fa_phase[point]
+  echo "impedance: node_fa $&at_frequency $&at_magnitude $&at_phase"
+  let at_magnitude = fb_magnitude[point]
+  let at_phase = fb_phase[point]
+  echo "impedance: node_fb $&at_frequency $&at_magnitude $&at_phase"
   let point = point + 1
 end
 
