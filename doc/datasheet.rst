@@ -62,7 +62,7 @@ The gain sense is outp − outn = 20 (inp − inn).
 Conditions
 ----------
 
-Every figure below holds at three corners. Rows that depend on the input common
+Every figure below holds at four corners. Rows that depend on the input common
 mode are read at 0.5 and 1.1 V at each corner, and rows under mismatch over 20
 fixed-seed samples at each corner.
 
@@ -93,6 +93,12 @@ fixed-seed samples at each corner.
      - 105 C
      - low
      - 0.5 V
+   * - hot_res_high
+     - ff
+     - 1.62 V
+     - 105 C
+     - high
+     - 1.1 V
 
 Every bench drives the inputs through 100 Ω a side, the clock through 1 kΩ with
 20 ns edges, and vocm from 0.9 V through 10 kΩ, and loads each output with the
@@ -184,10 +190,11 @@ bench's own runs in the same sign-off run.
      - nV/√Hz
      - noise bench, extracted core
    * - Input noise in band, chopped record
-     - 100 ms, 1 kHz noise bandwidth, 5 samples a corner
-     - 141
-     - 151 to 154
-     - 162
+     - 100 ms, 1 kHz noise bandwidth, 5 samples a corner, four corners
+       (record of 2026-12-24 17:38 UTC)
+     - 136
+     - 146 to 149
+     - 201
      - nV/√Hz
      - ``make model-records``, model
    * - Output ripple, outp − outn
@@ -267,6 +274,17 @@ bench's own runs in the same sign-off run.
      - 0.111
      - %
      - model bench, model and extracted core
+
+The table was read at the first three corners. At hot_res_high, added later,
+``signoff run signoff/twiba.toml`` on the working tree of commit 17ad66d
+(2026-12-24, extracted core) read: gain 19.86 to 19.95 V/V, 19.83 at 1 kHz and
+19.79 at full scale under mismatch; transfer error 0.71%; offset −17.2 to
+15.5 µV (mean ± 3σ); CMRR 90.7 dB; noise at 20 kHz 128 to 155 nV/√Hz and in
+band 192 to 207 nV/√Hz; ripple up to 138 mV pp; start-up 190 µs; phase
+margins 81.5 and 74.9 degrees; forward bias 150 mV; Rin 481 kΩ; model
+against transistors 0.15%. The in-band noise there is over the 200 nV/√Hz of
+the project's row, the one figure of the product outside its rows; release 2
+(below) meets it.
 
 The noise rows are estimates, because ngspice has no periodic noise analysis and
 its devices are silent in a transient. The 20 kHz row is the specification's: it
@@ -516,10 +534,87 @@ gains: 0.04 to 0.11% apart over the three corners, against the specification's
 0.5%. It also compares the two halves of the network and filter, which the half
 circuit takes as equal (``model_halves``, 0% on the nominal netlists).
 
-``make model-records`` runs the bench under mismatch (5 samples a corner) and a
-100 ms chopped record of each sample in Verilator. Its record,
-``doc/model_records.rst``, gives the ripple, the in-band noise and the gain of
-each; the model agrees with the transistors there within 0.14%.
+``make model-records`` runs the bench under mismatch (5 samples at each of the
+four corners) and a 100 ms chopped record of each sample in Verilator. Its
+record, ``doc/model_records.rst``, gives the ripple, the in-band noise and the
+gain of each; the model agrees with the transistors there within 0.22%
+(hot_res_high, sample 1; the run of 2026-12-24 17:38 UTC, on the repaired
+50 us clock). The record's in-band noise reaches 201 nV/√Hz at hot_res_high,
+as the transistors' estimate does.
+
+Release 2 has its own model, ``model/twiba2.sv``, with the pin ``hold``. It
+solves seven nodes of the half circuit with both choppers as switches, the
+driver as a transconductor with its Miller branch, and the ripple-reduction
+loop as its equations: the sensed charge, demodulated by the chop sign,
+steps the injected current. Its bench (``scripts/model2_bench.tcl``, bench
+``model`` of ``signoff/release2.toml``) takes every parameter from block runs of
+the release-2 cells and compares the gains with the transistors (figure in the
+table above).
+
+Release 2
+---------
+
+Release 2 adds a Miller driver, a ripple-reduction loop, a lighter network
+with a 22 kHz band limit and a 25 kΩ filter to the same drawn OTA. It meets
+every locked limit at the four corners on the schematic, with the OTA and the
+input chopper extracted, but it is not yet the product (README, Release 2).
+Its figures below are from ``signoff run signoff/release2.toml`` in the
+fresh-clone CI run named in the README.
+
+It has one more pin:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Range
+     - Use
+   * - hold
+     - input
+     - 0/vdd
+     - high holds the ripple-reduction loop: its integrator is reset and
+       its injection stopped. Assert it while the supply and the bias come
+       up (the start-up bench releases it 60 µs after the start of a 10 µs
+       ramp) and whenever the chop clock stops.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Release 1
+     - Release 2
+   * - Input impedance, each line to the virtual ground
+     - 360 to 481 kΩ ‖ 34 pF
+     - R2_RIN kΩ ‖ 22.5 pF
+   * - Supply current at tt, by block (power bench, chopping)
+     - OTA 17.34, bias 3.12, CMFB 1.16, choppers 0.03; 21.64 µA
+     - stage 1 R2_OTA, driver R2_DRIVER, RRL R2_RRL, bias R2_BIAS, CMFB
+       R2_CMFB, choppers 0.03; R2_TOTAL µA
+   * - Supply power at tt (function bench)
+     - 39.1 µW
+     - R2_POWER µW
+   * - Ripple at outp − outn, no input and ±25 mV, worst of 20 samples
+     - 210 mV pp
+     - R2_RIPPLE mV pp
+   * - Ripple under a full-scale 1 kHz sine, less its fit, no samples
+     - not measured
+     - R2_SINE mV pp
+   * - Noise an 80 kS/s sampler sees, folded up to 10 MHz, input-referred (an
+       estimate)
+     - about 200 nV/√Hz (review estimate)
+     - R2_SAMPLED nV/√Hz
+   * - In-band noise estimate
+     - 207 nV/√Hz (hot_res_high)
+     - R2_INBAND nV/√Hz
+   * - Gain change from input CM 0.5 to 1.1 V
+     - 0.65 to 0.84%
+     - R2_CMSHIFT%
+   * - Recovery after ±100 mV for 300 µs
+     - not measured
+     - R2_SURGE µs
+
+R2_ADC_TEXT
 
 What is not covered
 -------------------
@@ -536,7 +631,7 @@ What is not covered
 - The layout covers the OTA and the input chopper only. The feedback network,
   the output chopper, the CMFB, the bias and the filter are simulated as
   schematics with estimated wire loads, and their matching is the schematic's.
-- No trim is provided. A ripple-reduction loop and a production gain trim are
-  planned for later.
+- No trim is provided. The ripple-reduction loop is in release 2; a production
+  gain trim is planned for later.
 - Linearity is read at five DC levels and a 1 kHz tone only.
 - A sampling ADC input is not supported without a buffer (above).
