@@ -312,3 +312,31 @@ OTA input capacitance under a one-sided fault
    the model bench stopped before it could print the halves' mismatch. The
    bench now reads the differential admittance of the two sources, which
    stays right when the halves differ.
+
+Sampling ADC and the RRL
+   With the RRL running, a 2 pF sampler at 80.4 kS/s reads the gain 0.71% high
+   at tt and a sample lands 13.6 mV off at slow_cold, against 0.5% and 10 mV.
+   Holding the RRL for the whole run changes the gain shift little (0.68%
+   against 0.71% at tt): each track pulls ampp - ampn down about 18 mV through
+   the 25 kOhm filter, the main loop overshoots by 4 to 5 mV, and the track
+   ends with ampp still 2.6 to 3.6 mV high. The sample error comes from the
+   full-scale step, whose charge reaches the RRL's sense capacitors across a
+   chop edge; the integrator jumps and leaves a decaying square wave of about
+   7 mV at tt and 14 mV at slow_cold, where the RRL is fastest (354 us).
+   Three attempts, schematic, OTA and input chopper extracted, no mismatch:
+
+   - 15 pF across the outputs: gain shift 0.19 to 0.39% at the four corners,
+     sample error 15.2 mV at slow_cold (20 pF: 10.2 mV at tt).
+   - 20 pF across and the RRL's integrating capacitors doubled to 8 pF: 0.54%
+     and 11.0 mV at slow_cold.
+   - 15 pF across and 10 pF of integration: both ADC rows met at every corner
+     (0.39% and 9.55 mV at worst), but the slower RRL has not settled by the
+     offset bench's first window, and the ripple row reads up to 18.4 mV at
+     tt (3 of 20 samples over 10 mV).
+
+   The design stays as it was, and both ADC rows are listed in
+   ``signoff/pending`` with these figures. A step's share of ripple goes as
+   T/(4 tau), so the RRL must be slow for the step and fast for the start;
+   a sense window gated to the chop edges, or an RRL that runs fast after
+   hold is released and slow afterwards, would part the two, and both need a
+   timing signal that the cell does not have yet.
