@@ -586,35 +586,46 @@ It has one more pin:
      - Release 2
    * - Input impedance, each line to the virtual ground
      - 360 to 481 kΩ ‖ 34 pF
-     - R2_RIN kΩ ‖ 22.5 pF
+     - 112 to 150 kΩ ‖ 22.5 pF
    * - Supply current at tt, by block (power bench, chopping)
      - OTA 17.34, bias 3.12, CMFB 1.16, choppers 0.03; 21.64 µA
-     - stage 1 R2_OTA, driver R2_DRIVER, RRL R2_RRL, bias R2_BIAS, CMFB
-       R2_CMFB, choppers 0.03; R2_TOTAL µA
+     - stage 1 11.37, driver 5.22, RRL 2.78, bias 3.08, CMFB
+       0.59, choppers 0.03; 23.06 µA
    * - Supply power at tt (function bench)
      - 39.1 µW
-     - R2_POWER µW
+     - 41.3 to 41.6 µW
    * - Ripple at outp − outn, no input and ±25 mV, worst of 20 samples
      - 210 mV pp
-     - R2_RIPPLE mV pp
+     - 3.7 mV pp
    * - Ripple under a full-scale 1 kHz sine, less its fit, no samples
      - not measured
-     - R2_SINE mV pp
+     - 3.5 mV pp
    * - Noise an 80 kS/s sampler sees, folded up to 10 MHz, input-referred (an
        estimate)
      - about 200 nV/√Hz (review estimate)
-     - R2_SAMPLED nV/√Hz
+     - 120 to 176 nV/√Hz
    * - In-band noise estimate
      - 207 nV/√Hz (hot_res_high)
-     - R2_INBAND nV/√Hz
+     - 103 to 188 nV/√Hz
    * - Gain change from input CM 0.5 to 1.1 V
      - 0.65 to 0.84%
-     - R2_CMSHIFT%
+     - 0.005 to 0.009%
    * - Recovery after ±100 mV for 300 µs
      - not measured
-     - R2_SURGE µs
+     - 100 to 300 µs
 
-R2_ADC_TEXT
+Release 2's output is 25 kΩ a line with 10 pF across, built for a sampling ADC
+input of 2 pF a side at 80 kS/s, reset to vocm before each sample. It does not
+yet meet that interface's rows: the sampler reads the gain 0.27 to 0.71% high
+against the continuous load (0.5% allowed), because each track pulls the
+driver's output down and the loop overshoots before the track ends, and a
+sample taken after a full-scale step lands up to 13.6 mV off (10 mV allowed,
+slow_cold), because the step's charge reaches the ripple-reduction loop. Both
+are listed as open. Until they close, a sampling ADC on release 2 needs its
+mean gain trimmed and must discard about 1 ms of samples after a full-scale
+step, or take the continuous-time or buffered input that release 1 needs.
+The noise such a sampler folds into its band is the ``noise_sampled`` figure
+above, an estimate from ``.noise`` up to 10 MHz with the choppers static.
 
 What is not covered
 -------------------

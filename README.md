@@ -16,7 +16,7 @@ Both choppers sit inside the resistive feedback network, so the resistors see DC
 
 ## Results
 
-Release 1, drawn above, is the product. Every row of the specification and of the project is given below as its worst case over the four corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, −40 C, res and cap high), fast_hot (ff, 1.98 V, 105 C, res and cap low) and hot_res_high (ff, 1.62 V, 105 C, res and cap high), at input CM 0.5 and 1.1 V where the row says so, and over 20 fixed-seed mismatch samples where it has samples. The figures come from `signoff run signoff/twiba.toml` (and the other configurations named) in the fresh-clone CI run of commit CI_COMMIT. In the `twiba` rows the OTA and the input chopper are their extracted layouts (Magic, capacitance only), and the other cells are schematic netlists with junction areas and estimated wire loads. The `operating_point` rows read device operating points, so that configuration keeps every cell a schematic. The model row compares the real-number model with the transistors at the same corner.
+Release 1, drawn above, is the product. Every row of the specification and of the project is given below as its worst case over the four corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, −40 C, res and cap high), fast_hot (ff, 1.98 V, 105 C, res and cap low) and hot_res_high (ff, 1.62 V, 105 C, res and cap high), at input CM 0.5 and 1.1 V where the row says so, and over 20 fixed-seed mismatch samples where it has samples. The figures come from `signoff run signoff/twiba.toml` (and the other configurations named) in the fresh-clone CI run of commit 1e05567, on 2026-12-24. In the `twiba` rows the OTA and the input chopper are their extracted layouts (Magic, capacitance only), and the other cells are schematic netlists with junction areas and estimated wire loads. The `operating_point` rows read device operating points, so that configuration keeps every cell a schematic. The model row compares the real-number model with the transistors at the same corner.
 
 | Row | Limit | Figure | Where | Netlists | Status |
 |---|---|---|---|---|---|
@@ -79,9 +79,43 @@ Release 2 takes the drawn OTA as its first stage and moves the loop gain, the ri
 
 Release 2 is judged in `signoff/release2.toml` and `signoff/release2_operating_point.toml`, beside release 1. Its rows repeat every locked limit and every project row of release 1, and add its own. Figures from the same fresh-clone CI run, schematic netlists but the extracted OTA and input chopper, worst of four corners:
 
-RELEASE2_TABLE
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| function_tt, function: transfer error over ±25 mV, chopping | ≤ 2 % | 0.031 % (tt), 0.043 % | slow_cold, CM 1.1 V | met |
+| gain: closed-loop gain, chopping | 19.6 to 20.4 | 19.991 to 19.996 | slow_cold, CM 1.1 V | met |
+| offset_cm_low, offset_cm_high: residual offset, 3σ of 20 samples, RRL settled | ±100 µV (stretch ±30) | −15.8 µV, −10.3 µV | tt | met |
+| cmrr: DC CMRR, every sample | ≥ 80 dB (stretch 90) | 91.8 dB | tt | met |
+| pm_diff: differential loop, filter and ADC load | ≥ 55° | 70.0° | fast_hot, CM 0.5 V | met |
+| pm_cm: driver's CM loop through cmfb | ≥ 55° | 64.9° | fast_hot, CM 0.5 V | met |
+| pm_cm1: stage 1's CM loop | ≥ 55° | 115.8° | slow_cold, CM 1.1 V | met |
+| pm_inner: stage 1's inner loops | ≥ 55° | 67.7° | slow_cold, CM 0.5 V | met |
+| noise: input-referred at 20 kHz (an estimate) | ≤ 200 nV/√Hz | 185 nV/√Hz | hot_res_high, CM 1.1 V | met |
+| noise_in_band: in-band estimate | ≤ 200 nV/√Hz (aim 150) | 188 nV/√Hz | hot_res_high, CM 1.1 V | met (aim missed at hot_res_high, CM 1.1 V) |
+| noise_sampled: output noise folded at 80 kS/s, input-referred (an estimate) | ≤ 200 nV/√Hz | 176 nV/√Hz | fast_hot, CM 1.1 V | met |
+| startup: output within 1% after a 10 µs ramp, hold released at 60 µs | ≤ 500 µs | 340 µs | slow_cold, CM 0.5 V | met |
+| power: supply power at typical | ≤ 45 µW (aim 42) | 41.6 µW | tt | met |
+| junction: forward bias at 105 C | ≤ 300 mV | 151 mV | slow_cold process | met |
+| bias_startup: four bias legs within 5% | ≤ 500 µs | 4 µs | slow_cold | met |
+| model_gain: release-2 model against transistors | ≤ 0.5 % | 0.0022 % | slow_cold | met |
+| model_halves: halves of network, filter and Miller branch | ≤ 0.1 % | 0 % | every corner | met |
+| gain_1k: gain at 1 kHz through the band limit and filter | 19.6 to 20.4 | 19.94 | hot_res_high, CM 1.1 V | met |
+| gain_full_scale: chopped gain at ±25 mV, every sample | 19.6 to 20.4 | 19.989 | tt | met |
+| loop_gain: DC loop gain, choppers static | ≥ 60 dB | 69.5 dB | slow_cold, CM 1.1 V | met |
+| stage1_gain: stage 1 into the driver, RRL attached | ≥ 60 dB | 61.3 dB | slow_cold, CM 1.1 V | met |
+| gain_cm_shift: gain change from CM 0.5 to 1.1 V | ≤ 0.1 % | 0.0087 % | slow_cold | met |
+| ripple: outp − outn pp, no input and ±25 mV, every sample | ≤ 10 mV (aim 5) | 3.7 mV | tt | met |
+| ripple_sine: under a full-scale 1 kHz sine, less its fit | ≤ 10 mV | 3.5 mV | hot_res_high | met |
+| rrl_settling: ripple envelope overshoot after a 3 mV offset step | ≤ 10 % | 0 % | every corner | met |
+| surge_recovery: back within 1% after ±100 mV for 300 µs | ≤ 500 µs | 300 µs | tt | met |
+| adc_sampling_load: mean gain moved by a 2 pF sampler at 80.4 kS/s | ≤ 0.5 % | 0.71 % | tt | **missed**, pending |
+| adc_sample_error: each sample from its ideal, with a full-scale step | ≤ 10 mV | 13.6 mV | slow_cold | **missed**, pending |
+| alpha, ppf_loop (`release2_operating_point`), every sample | 0 to 1 | 0.89, 0.94 | slow_cold, 1.62 V | met |
+| headroom_m1 (`release2_operating_point`), every sample | ≥ 50 mV | 9.0 mV | slow_cold, CM 1.1 V, 1.62 V | **missed**, pending |
+| headroom_mrs (`release2_operating_point`), every sample | ≥ 50 mV | 234 mV | slow_cold, CM 1.1 V, 1.62 V | met |
 
-Release 2 meets every locked limit at every corner, but it does not yet meet every row that release 1 meets: with stage 1 at its lower current, the FVF shunts M1a/M1b fall to HEADROOM_M1 above saturation at slow_cold, CM 1.1 V and 1.62 V in the worst mismatch sample, against 50 mV (release 1: 64 mV). So release 1 stays the product, and release 2's misses are listed in `signoff/pending`. Before release 2 can replace it, the core rail's headroom must be mended at release 2's current, release 2's new cells need their crossings, and the datasheet, its curves and the characterization records must move to release 2.
+The planted faults `driver_miller_half` (one Miller capacitor at half its value, caught by `model_halves`) and `rrl_demod_phases_crossed` (the RRL's demodulator on the wrong phases, caught by `rrl_settling`) are caught. The sampling-ADC rows are missed after three recorded attempts (`doc/failures.rst`, Sampling ADC and the RRL): a larger filter capacitor fixes the gain shift, but the error after a full-scale step needs a slower RRL, which then does not settle in the ripple row's window.
+
+Release 2 meets every locked limit at every corner, but it does not yet meet every row that release 1 meets: with stage 1 at its lower current, the FVF shunts M1a/M1b fall to 9.0 mV above saturation at slow_cold, CM 1.1 V and 1.62 V in the worst mismatch sample, against 50 mV (release 1: 64 mV). So release 1 stays the product, and release 2's misses are listed in `signoff/pending`. Before release 2 can replace it, the core rail's headroom must be mended at release 2's current, release 2's new cells need their crossings, and the datasheet, its curves and the characterization records must move to release 2.
 
 ## Layout
 
@@ -110,13 +144,13 @@ The power benches split the supply current at tt by block, each block from its o
 
 | Block | Release 1 | Release 2 |
 |---|---|---|
-| OTA (stage 1) with its core rail | 17.34 µA | R2_OTA µA |
-| driver with stage 1's CM control | | R2_DRIVER µA |
-| ripple-reduction loop | | R2_RRL µA |
-| bias | 3.12 µA | R2_BIAS µA |
-| CMFB | 1.16 µA | R2_CMFB µA |
+| OTA (stage 1) with its core rail | 17.34 µA | 11.37 µA |
+| driver with stage 1's CM control | | 5.22 µA |
+| ripple-reduction loop | | 2.78 µA |
+| bias | 3.12 µA | 3.08 µA |
+| CMFB | 1.16 µA | 0.59 µA |
 | choppers | 0.03 µA | 0.03 µA |
-| total | 21.64 µA (39.0 µW) | R2_TOTAL µA |
+| total | 21.64 µA (39.0 µW) | 23.06 µA |
 
 The plan's budget puts the OTA at 15 µA and the bias at 2.5 µA; release 1's OTA and bias are over it, which the stretch rows `current_ota` and `current_bias` print. Release 2's driver is 0.2 µA over its 5 µA budget (`current_driver`). The OTA's bulk-driven core alone carries about 10 µA at tt in release 1 (M2 and M3 at 2.5 µA each a side), read from device currents in a scratch `signoff sim` deck on the schematic while the OTA was resized; no committed bench prints it.
 
@@ -146,7 +180,7 @@ CPU time of one run of each bench at tt, one ngspice thread. Release 1: user tim
 | operating_point, bias_startup, ota_gain (one run) | 1 s each | |
 | model (the command at tt) | 28 s | 97 s |
 
-CI_TIME_TEXT
+`signoff run` makes 125 runs of `signoff/twiba.toml`, 320 of `signoff/operating_point.toml`, 85 of `signoff/release2.toml` and 320 of `signoff/release2_operating_point.toml` at the four corners, besides the faults. The whole of `.ci/run` took 18 min 6 s on 8 cores (5,777 s of CPU) in the fresh clone of 1e05567, with the planted faults and an empty HOME; the project's own tests take about 3 min of it, half of that the release-2 model's self-check in Icarus.
 
 ## Repository
 
