@@ -603,13 +603,13 @@ It has one more pin:
    * - Noise an 80 kS/s sampler sees, folded up to 10 MHz, input-referred (an
        estimate)
      - about 200 nV/√Hz (review estimate)
-     - 120 to 176 nV/√Hz
+     - 96 to 176 nV/√Hz
    * - In-band noise estimate
      - 207 nV/√Hz (hot_res_high)
-     - 103 to 188 nV/√Hz
+     - 104 to 188 nV/√Hz
    * - Gain change from input CM 0.5 to 1.1 V
      - 0.65 to 0.84%
-     - 0.005 to 0.009%
+     - 0.012 to 0.017%
    * - Recovery after ±100 mV for 300 µs
      - not measured
      - 100 to 300 µs

@@ -7,8 +7,8 @@ vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 1
 
 * HOLD
-* Asserted throughout, so the ripple-reduction loop never integrates here.
-vhold hold_source 0 {vdd}
+* Released at 100 us in each run, so the ripple-reduction loop runs as in use.
+vhold hold_source 0 PWL(0 {vdd} 100u {vdd} 100.1u 0)
 rhold hold_source hold 1k
 
 * SHUNT SENSE LINES

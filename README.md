@@ -81,8 +81,8 @@ Release 2 is judged in `signoff/release2.toml` and `signoff/release2_operating_p
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| function_tt, function: transfer error over ±25 mV, chopping | ≤ 2 % | 0.031 % (tt), 0.043 % | slow_cold, CM 1.1 V | met |
-| gain: closed-loop gain, chopping | 19.6 to 20.4 | 19.991 to 19.996 | slow_cold, CM 1.1 V | met |
+| function_tt, function: transfer error over ±25 mV, chopping | ≤ 2 % | 0.059 % (tt), 0.066 % | slow_cold, CM 1.1 V | met |
+| gain: closed-loop gain, chopping | 19.6 to 20.4 | 19.988 to 19.992 | slow_cold, CM 1.1 V | met |
 | offset_cm_low, offset_cm_high: residual offset, 3σ of 20 samples, RRL settled | ±100 µV (stretch ±30) | −15.8 µV, −10.3 µV | tt | met |
 | cmrr: DC CMRR, every sample | ≥ 80 dB (stretch 90) | 91.8 dB | tt | met |
 | pm_diff: differential loop, filter and ADC load | ≥ 55° | 70.0° | fast_hot, CM 0.5 V | met |
@@ -102,7 +102,7 @@ Release 2 is judged in `signoff/release2.toml` and `signoff/release2_operating_p
 | gain_full_scale: chopped gain at ±25 mV, every sample | 19.6 to 20.4 | 19.989 | tt | met |
 | loop_gain: DC loop gain, choppers static | ≥ 60 dB | 69.5 dB | slow_cold, CM 1.1 V | met |
 | stage1_gain: stage 1 into the driver, RRL attached | ≥ 60 dB | 61.3 dB | slow_cold, CM 1.1 V | met |
-| gain_cm_shift: gain change from CM 0.5 to 1.1 V | ≤ 0.1 % | 0.0087 % | slow_cold | met |
+| gain_cm_shift: gain change from CM 0.5 to 1.1 V | ≤ 0.1 % | 0.017 % | tt | met |
 | ripple: outp − outn pp, no input and ±25 mV, every sample | ≤ 10 mV (aim 5) | 3.7 mV | tt | met |
 | ripple_sine: under a full-scale 1 kHz sine, less its fit | ≤ 10 mV | 3.5 mV | hot_res_high | met |
 | rrl_settling: ripple envelope overshoot after a 3 mV offset step | ≤ 10 % | 0 % | every corner | met |
