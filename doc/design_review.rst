@@ -269,8 +269,8 @@ without a configuration are release 2's.
      - The network loads the single-stage OTA to a loop gain of about 45, so
        the gain follows Gm and falls 0.65 to 0.84% from CM 0.5 to 1.1 V.
      - major
-     - A Miller driver after the output chopper, with a DC loop gain of
-       70 dB or more.
+     - A Miller driver after the output chopper; the DC loop gain is
+       69.5 dB or more.
      - ``gain_cm_shift`` and ``loop_gain`` rows
    * - R23
      - With res high at 105 C and 1.62 V the in-band noise of release 1

@@ -16,7 +16,7 @@ Both choppers sit inside the resistive feedback network, so the resistors see DC
 
 ## Results
 
-Release 1, drawn above, is the product. Every row of the specification and of the project is given below as its worst case over the four corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, −40 C, res and cap high), fast_hot (ff, 1.98 V, 105 C, res and cap low) and hot_res_high (ff, 1.62 V, 105 C, res and cap high), at input CM 0.5 and 1.1 V where the row says so, and over 20 fixed-seed mismatch samples where it has samples. The figures come from `signoff run signoff/twiba.toml` (and the other configurations named) in the fresh-clone CI run of commit 1e05567, on 2026-12-24. In the `twiba` rows the OTA and the input chopper are their extracted layouts (Magic, capacitance only), and the other cells are schematic netlists with junction areas and estimated wire loads. The `operating_point` rows read device operating points, so that configuration keeps every cell a schematic. The model row compares the real-number model with the transistors at the same corner.
+Release 1, drawn above, is the product. Every row of the specification and of the project is given below as its worst case over the four corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, −40 C, res and cap high), fast_hot (ff, 1.98 V, 105 C, res and cap low) and hot_res_high (ff, 1.62 V, 105 C, res and cap high), at input CM 0.5 and 1.1 V where the row says so, and over 20 fixed-seed mismatch samples where it has samples. The figures come from `signoff run signoff/twiba.toml` (and the other configurations named) in the fresh-clone CI run of commit 80bf537, on 2026-12-24. In the `twiba` rows the OTA and the input chopper are their extracted layouts (Magic, capacitance only), and the other cells are schematic netlists with junction areas and estimated wire loads. The `operating_point` rows read device operating points, so that configuration keeps every cell a schematic. The model row compares the real-number model with the transistors at the same corner.
 
 | Row | Limit | Figure | Where | Netlists | Status |
 |---|---|---|---|---|---|
@@ -180,7 +180,7 @@ CPU time of one run of each bench at tt, one ngspice thread. Release 1: user tim
 | operating_point, bias_startup, ota_gain (one run) | 1 s each | |
 | model (the command at tt) | 28 s | 97 s |
 
-`signoff run` makes 125 runs of `signoff/twiba.toml`, 320 of `signoff/operating_point.toml`, 85 of `signoff/release2.toml` and 320 of `signoff/release2_operating_point.toml` at the four corners, besides the faults. The whole of `.ci/run` took 18 min 6 s on 8 cores (5,777 s of CPU) in the fresh clone of 1e05567, with the planted faults and an empty HOME; the project's own tests take about 3 min of it, half of that the release-2 model's self-check in Icarus.
+`signoff run` makes 125 runs of `signoff/twiba.toml`, 320 of `signoff/operating_point.toml`, 85 of `signoff/release2.toml` and 320 of `signoff/release2_operating_point.toml` at the four corners, besides the faults. The whole of `.ci/run` took 18 min 19 s on 8 cores (5,919 s of CPU) in the fresh clone of 80bf537, with the planted faults and an empty HOME; the project's own tests take about 3 min of it, half of that the release-2 model's self-check in Icarus.
 
 ## Repository
 
