@@ -54,7 +54,7 @@ Pins
      - output CM reference, a gate input
    * - ph1, ph2
      - input
-     - 0/vdd, 20 kHz, non-overlapping
+     - 0/vdd, 20 kHz, non-overlapping, both phases high for equal times
      - chop clock; both choppers pass straight in ph1 and cross in ph2
 
 The gain sense is outp − outn = 20 (inp − inn).
@@ -101,8 +101,11 @@ fixed-seed samples at each corner.
      - 1.1 V
 
 Every bench drives the inputs through 100 Ω a side, the clock through 1 kΩ with
-20 ns edges, and vocm from 0.9 V through 10 kΩ, and loads each output with the
-ADC's 2 pF.
+20 ns edges and ph1 and ph2 high for equal times within 20 ns, and vocm from
+0.9 V through 10 kΩ, and loads each output with the ADC's 2 pF. Unequal phases
+leave part of the OTA's own offset (`Stopped clock`_) in every whole-period
+average and can take the offset past the specification's 100 µV, so the clock
+must come from a divider rather than from an oscillator's own duty cycle.
 
 Electrical characteristics
 --------------------------

@@ -387,3 +387,22 @@ without a configuration are release 2's.
        near 22 kHz on the signal and the noise gain, and Cin is five Cf, not
        twenty.
      - ``noise_sampled`` row
+
+Found in use
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - Phases high for unequal times leave part of the OTA's own offset in
+       every whole-period average; no document asked for equal phases.
+     - major
+     - The datasheet and README require equal phases from a divider.
+     - Datasheet, Pins and Conditions; no bench

@@ -133,7 +133,7 @@ The OTA's bulk-driven quad sits in one common-centroid row at the top, `D | M3a 
 | inp, inn | input | CM 0.5 to 1.1 V, ±25 mV differential | shunt sense lines, 400 kΩ ‖ 34 pF to the virtual ground each |
 | outp, outn | output | CM 0.9 V; ±0.5 V differential of signal plus up to 0.21 V peak-to-peak of chop ripple, so about ±0.61 V | ADC input |
 | vocm | input | 0.9 V | output CM reference from the ADC, a gate input |
-| ph1, ph2 | input | 0/vdd, 20 kHz, non-overlapping | chop clock; straight in ph1, crossed in ph2 |
+| ph1, ph2 | input | 0/vdd, 20 kHz, non-overlapping, both phases high for equal times | chop clock; straight in ph1, crossed in ph2 |
 | hold (release 2 only) | input | 0/vdd | high holds the ripple-reduction loop; asserted while the bias comes up and whenever the clock stops |
 
 The ripple figure is the largest peak-to-peak of outp − outn with no input over the 20 mismatch samples at the first three corners (offset bench, `output_ripple_mv`, in the fresh-clone CI run of 54df9f6, extracted core: 210 mV at fast_hot, CM 1.1 V; hot_res_high reads 138 mV at most). Each output has 2.5 MΩ of ripple-filter resistance in series and about 2 pF across the pair, and is built to drive the ADC's 2 pF a side as a continuous load. The ADC must average whole chop periods, and its input must be continuous-time or buffered: a sampling input that resets 2 pF to vocm before each sample at 40 kS/s reads about 22% low (`make adc-load`, record in `doc/adc_load.rst`, extracted core).
